@@ -1,0 +1,63 @@
+offset: input-referred offset of one mismatch sample, zero input
+
+.include benches/fixtures.spice
+.include spice/channel.spice
+
+.param t=500n fast=1
+
+* supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+* references
+vcmi_level vcmi_level 0 1.6
+vcmo_level vcmo_level 0 1.2
+xrefi vcmi vcmi_level reference
+xrefo vcmo vcmo_level reference
+
+* shunt input at zero
+vvsig vsig 0 0
+vvcm vcm 0 1.0
+xshunt inp inn vsig vcm shunt
+
+* clock and controls: six conversions in x8, then four in x2
+* The operating point is always taken with the fast bias, which falls to the slow setting
+* in the first nanoseconds when fast=0.
+vclk clk_d 0 pulse(0 {vddd} {t/2-0.5n} 1n 1n {t/2-1n} {t})
+vrange range_d 0 pwl(0 {vddd} {6*t+t/2-0.5n} {vddd} {6*t+t/2+0.5n} 0)
+vpd pd_d 0 0
+vspeed speed_d 0 pwl(0 {vddd} 1n {vddd} 2n {fast*vddd})
+xdclk clk clk_d driver
+xdrange range_x8 range_d driver
+xdpd pd pd_d driver
+xdspeed speed_fast speed_d driver
+
+* channel and the converter's sampler
+xdut inp inn outp outn vcmi vcmo clk pd range_x8 speed_fast smp vdd vddd 0 channel
+xadc outp outn smp 0 sampler
+
+* start near the running state; these nodes see only capacitors in p2
+.ic v(xdut.xp)=1.6 v(xdut.xn)=1.6 v(xdut.bp)=1.0 v(xdut.bn)=1.0
+.ic v(xdut.xota.vcmfb)=0.787 v(xdut.outp)=1.2 v(xdut.outn)=1.2 v(xdut.xcap.lat8)={vdd} v(xdut.xcap.lat8b)=0
+
+.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
+
+* run 2 MS/s
+tran 1n 5.4u 0 10n
+rusage time
+wrdata offset_fast.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
+
+* run 200 kS/s
+alterparam t=5u
+alterparam fast=0
+reset
+option chgtol=1e-14 itl4=10
+tran 1n 52.65u 0 20n
+rusage time
+wrdata offset_slow.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
+.endc
+.end

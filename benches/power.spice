@@ -1,0 +1,73 @@
+power: supply power of both rails at 2 MS/s and 200 kS/s
+
+.include benches/fixtures.spice
+.include spice/channel.spice
+
+.param t=500n fast=1
+
+* supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+* references
+vcmi_level vcmi_level 0 1.6
+vcmo_level vcmo_level 0 1.2
+xrefi vcmi vcmi_level reference
+xrefo vcmo vcmo_level reference
+
+* shunt input at half scale of x8
+vvsig vsig 0 0.0625
+vvcm vcm 0 1.0
+xshunt inp inn vsig vcm shunt
+
+* clock and controls
+* The operating point is always taken with the fast bias, which falls to the slow setting
+* in the first nanoseconds when fast=0.
+vclk clk_d 0 pulse(0 {vddd} {t/2-0.5n} 1n 1n {t/2-1n} {t})
+vrange range_d 0 {vddd}
+vpd pd_d 0 0
+vspeed speed_d 0 pwl(0 {vddd} 1n {vddd} 2n {fast*vddd})
+xdclk clk clk_d driver
+xdrange range_x8 range_d driver
+xdpd pd pd_d driver
+xdspeed speed_fast speed_d driver
+
+* channel and the converter's sampler
+xdut inp inn outp outn vcmi vcmo clk pd range_x8 speed_fast smp vdd vddd 0 channel
+xadc outp outn smp 0 sampler
+
+* start near the running state; these nodes see only capacitors in p2
+.ic v(xdut.xp)=1.6 v(xdut.xn)=1.6 v(xdut.bp)=1.0 v(xdut.bn)=1.0
+.ic v(xdut.xota.vcmfb)=0.787 v(xdut.outp)=1.2 v(xdut.outn)=1.2 v(xdut.xcap.lat8)={vdd} v(xdut.xcap.lat8b)=0
+
+.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
+.control
+save i(vdd) i(vddd) v(vdd) v(vddd)
+
+* run 2 MS/s: 4 warm-up periods, 4 measured
+tran 1n 4.3u 0 10n
+rusage time
+meas tran idd_fast avg i(vdd) from=2.25u to=4.25u
+meas tran iddd_fast avg i(vddd) from=2.25u to=4.25u
+meas tran vdd_fast avg v(vdd) from=2.25u to=4.25u
+meas tran vddd_fast avg v(vddd) from=2.25u to=4.25u
+let fast_mw = -1e3 * (idd_fast * vdd_fast + iddd_fast * vddd_fast)
+set fast_mw = "$&fast_mw"
+
+* run 200 kS/s
+alterparam t=5u
+alterparam fast=0
+reset
+option chgtol=1e-14 itl4=10
+tran 1n 42.6u 0 20n
+rusage time
+meas tran idd_slow avg i(vdd) from=22.5u to=42.5u
+meas tran iddd_slow avg i(vddd) from=22.5u to=42.5u
+meas tran vdd_slow avg v(vdd) from=22.5u to=42.5u
+meas tran vddd_slow avg v(vddd) from=22.5u to=42.5u
+let slow_mw = -1e3 * (idd_slow * vdd_slow + iddd_slow * vddd_slow)
+
+echo "fast_mw = $fast_mw"
+echo "slow_mw = $&slow_mw"
+.endc
+.end

@@ -1,0 +1,20 @@
+Transient stops at the switching edges
+======================================
+
+Long transients of the channel stopped with "timestep too small, trouble with node vcmi" at
+the edges of p1, where S2 and the parked T-switches connect to vcmi. Changing the integration
+method or the tolerances only moved the failure to another edge or another bench.
+
+Cause
+-----
+The benches had ``rshunt=1e12``, added while the operating point was failing, which puts
+1 TOhm from every node to ground. With it, Newton failed on vcmi at switching edges. Without
+it, and with vcmi driven straight from an ideal source, the same runs completed.
+
+Fix
+---
+``rshunt`` was removed, because the ``.ic`` lines alone now define the operating point. The
+channel benches use ``vntol=1e-5`` and ``abstol=1e-11``. Function, offset, wake and power run
+at ``reltol=1e-3`` with trapezoidal integration, settle and THD at ``reltol=1e-4`` with Gear.
+Every transient gives a maximum time step (10 ns at 2 MS/s, 50 ns at 200 kS/s), because the
+print step of 1 ns otherwise caps the step and made a 200 kS/s period cost about 30 s of CPU.

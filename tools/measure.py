@@ -1,0 +1,128 @@
+"""Channel measurements on held converter samples."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from waveform import WaveError, crossings, signal, value_at
+
+FULL_SCALE_V = 2.0
+GAIN = {True: 8.0, False: 2.0}
+STROBE_LEVEL = 0.9
+
+
+@dataclass
+class Conversion:
+    """One sample: taken at the end of p1, handed to the converter at the end of p2."""
+
+    sample_time: float
+    read_time: float
+    vin: float
+    x8: bool
+    vout: float
+
+    @property
+    def gain(self):
+        return GAIN[self.x8]
+
+    @property
+    def ideal(self):
+        return self.gain * self.vin
+
+    @property
+    def error_pct_fs(self):
+        return 100.0 * abs(self.vout - self.ideal) / FULL_SCALE_V
+
+
+def conversions(table, vddd, after=0.0):
+    """Every complete conversion of a record whose sampling instant lies after `after`.
+
+    The clock's falling edge ends p1 and fixes the sample. The converter takes the output
+    when smp falls at the end of the following p2; the output is read as smp passes 90% of
+    its high level, before the converter's switch opens, so the converter's own charge
+    injection is not counted.
+    """
+    time = signal(table, "time")
+    clock = signal(table, "v(clk)")
+    strobe = signal(table, "v(smp)")
+    level = vddd / 2.0
+    falls = crossings(time, clock, level, rising=False)
+    strobes = crossings(time, strobe, STROBE_LEVEL * strobe.max(), rising=False)
+
+    vsig = signal(table, "v(vsig)")
+    range_x8 = signal(table, "v(range_x8)")
+    output = signal(table, "v(outp)") - signal(table, "v(outn)")
+
+    result = []
+    for fall in falls:
+        if fall <= after:
+            continue
+        later = strobes[strobes > fall]
+        if later.size == 0:
+            break
+        result.append(
+            Conversion(
+                sample_time=float(fall),
+                read_time=float(later[0]),
+                vin=value_at(time, vsig, fall),
+                x8=value_at(time, range_x8, fall) > level,
+                vout=value_at(time, output, later[0]),
+            )
+        )
+    return result
+
+
+def require(samples, count, what):
+    """Fail unless a record holds at least `count` conversions."""
+    if len(samples) < count:
+        raise WaveError(f"{what}: {len(samples)} conversions, {count} needed")
+    return samples
+
+
+def function_error(samples):
+    """Worst error against Cs/Cf times the input, in % of full scale."""
+    return max(sample.error_pct_fs for sample in samples)
+
+
+def settle_error(normal, long_phase):
+    """Error of the last conversion against the same conversion with a long amplify phase."""
+    return 100.0 * abs(normal[-1].vout - long_phase[-1].vout) / FULL_SCALE_V
+
+
+def offset_mv(samples):
+    """Signed input-referred offset of zero-input conversions, in mV."""
+    return 1e3 * float(np.mean([sample.vout / sample.gain - sample.vin for sample in samples]))
+
+
+def wake_error(woken, reference, first, last, limit_pct_fs):
+    """Worst error of conversions first..last after wake against a running channel.
+
+    The reference must itself agree with Cs/Cf times the input within limit_pct_fs, so a
+    channel stuck in a wrong state in both runs still fails.
+    """
+    level = float(np.mean([sample.vout for sample in reference]))
+    ideal = reference[0].ideal
+    if 100.0 * abs(level - ideal) / FULL_SCALE_V > limit_pct_fs:
+        raise WaveError(
+            f"running reference {level:.4f} V is not within {limit_pct_fs}% FS of {ideal:.4f} V"
+        )
+    judged = woken[first - 1 : last]
+    return max(100.0 * abs(sample.vout - level) / FULL_SCALE_V for sample in judged)
+
+
+def thd_dbc(samples, cycles, harmonics=(2, 3, 4, 5)):
+    """THD of a coherent record, harmonics folded into the first Nyquist zone."""
+    values = np.asarray(samples, dtype=float)
+    count = values.size
+    if count < 8:
+        raise WaveError(f"{count} samples are too few for a spectrum")
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+
+    def folded(order):
+        index = (order * cycles) % count
+        return min(index, count - index)
+
+    bins = [folded(order) for order in harmonics]
+    if cycles in bins or 0 in bins:
+        raise WaveError(f"a harmonic of {cycles} cycles in {count} samples folds onto the signal or DC")
+    return 10.0 * np.log10(sum(power[index] for index in bins) / power[cycles])

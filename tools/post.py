@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""Figures of the channel benches from their waveform tables."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import (  # noqa: E402
+    conversions,
+    function_error,
+    offset_mv,
+    require,
+    settle_error,
+    thd_dbc,
+    wake_error,
+)
+from waveform import WaveError, crossings, read_table, signal  # noqa: E402
+
+FUNCTION_LIMIT_PCT_FS = 0.5
+
+
+def load(folder, name, vddd, warmup):
+    table = read_table(Path(folder) / name)
+    samples = conversions(table, vddd)
+    print(f"# {name}: {len(samples)} conversions, {warmup} taken as warm-up")
+    return samples[warmup:]
+
+
+def run_function(args):
+    judged = []
+    for name in ("function_fast.dat", "function_slow.dat"):
+        judged += require(load(args.dir, name, args.vddd, args.warmup), 2, name)
+    for sample in judged:
+        range_name = "x8" if sample.x8 else "x2"
+        print(
+            f"# t={sample.sample_time * 1e6:9.3f} us {range_name} vin={sample.vin:+.5f} "
+            f"vout={sample.vout:+.5f} ideal={sample.ideal:+.5f} err={sample.error_pct_fs:.4f}% FS"
+        )
+    return {"error_pct_fs": function_error(judged)}
+
+
+def run_settle(args):
+    figures = {}
+    for range_name in ("x8", "x2"):
+        normal = require(load(args.dir, f"settle_{range_name}.dat", args.vddd, 0), 2, range_name)
+        long_phase = require(load(args.dir, f"settle_{range_name}_long.dat", args.vddd, 0), 2, range_name)
+        print(f"# {range_name}: {normal[-1].vout:+.6f} V against {long_phase[-1].vout:+.6f} V")
+        figures[f"error_{range_name}_pct_fs"] = settle_error(normal, long_phase)
+    return figures
+
+
+def run_thd(args):
+    samples = require(load(args.dir, "thd.dat", args.vddd, args.warmup), args.points, "thd")
+    values = [sample.vout for sample in samples[: args.points]]
+    print(f"# {len(values)} samples, peak {max(values):+.4f} V, trough {min(values):+.4f} V")
+    return {"thd_dbc": thd_dbc(values, args.cycles)}
+
+
+def run_offset(args):
+    figures = {}
+    for speed, suffix in (("fast", ""), ("slow", "_slow")):
+        samples = load(args.dir, f"offset_{speed}.dat", args.vddd, args.warmup)
+        for range_name, x8 in (("x8", True), ("x2", False)):
+            chosen = [sample for sample in samples if sample.x8 == x8]
+            require(chosen, 2, f"offset {speed} {range_name}")
+            figures[f"offset_{range_name}{suffix}_mv"] = offset_mv(chosen)
+    return figures
+
+
+def run_wake(args):
+    reference = require(load(args.dir, "wake_running.dat", args.vddd, args.warmup), 2, "running")
+    table = read_table(Path(args.dir) / "wake.dat")
+    released = crossings(signal(table, "time"), signal(table, "v(pd)"), args.vddd / 2.0, rising=False)
+    if released.size != 1:
+        raise WaveError(f"power-down falls {released.size} times, once expected")
+    woken = require(conversions(table, args.vddd, after=float(released[0])), args.last, "wake")
+    for number, sample in enumerate(woken, start=1):
+        print(f"# sample {number:2d}: {sample.vout:+.5f} V")
+    error = wake_error(woken, reference, args.first, args.last, FUNCTION_LIMIT_PCT_FS)
+    return {"error_pct_fs": error}
+
+
+BENCHES = {
+    "function": run_function,
+    "settle": run_settle,
+    "thd": run_thd,
+    "offset": run_offset,
+    "wake": run_wake,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vddd", type=float, default=os.environ.get("SIGNOFF_VDDD"))
+    parser.add_argument("--warmup", type=int, default=4, help="conversions dropped at the start")
+    parser.add_argument("--points", type=int, default=64)
+    parser.add_argument("--cycles", type=int, default=29)
+    parser.add_argument("--first", type=int, default=16)
+    parser.add_argument("--last", type=int, default=20)
+    args = parser.parse_args(argv)
+    if args.vddd is None:
+        parser.error("the digital supply is unknown: give --vddd or set SIGNOFF_VDDD")
+
+    try:
+        figures = BENCHES[args.bench](args)
+    except WaveError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

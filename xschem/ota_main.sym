@@ -1,0 +1,75 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 260 {}
+L 4 80 260 -80 260 {}
+L 4 -80 260 -80 -20 {}
+L 7 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+T {vdd} -75 -6 0 0 0.15 0.15 {}
+L 7 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+T {vss} -75 14 0 0 0.15 0.15 {}
+L 7 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=inp dir=in}
+T {inp} -75 34 0 0 0.15 0.15 {}
+L 7 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=inn dir=in}
+T {inn} -75 54 0 0 0.15 0.15 {}
+L 7 100 40 80 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=outp dir=out}
+T {outp} 75 34 0 1 0.15 0.15 {}
+L 7 100 60 80 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=outn dir=out}
+T {outn} 75 54 0 1 0.15 0.15 {}
+L 7 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=ibmain dir=inout}
+T {ibmain} -75 74 0 0 0.15 0.15 {}
+L 7 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vcmfb dir=in}
+T {vcmfb} -75 94 0 0 0.15 0.15 {}
+L 7 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=gnp dir=in}
+T {gnp} -75 114 0 0 0.15 0.15 {}
+L 7 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=gnn dir=in}
+T {gnn} -75 134 0 0 0.15 0.15 {}
+L 7 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=gpp dir=in}
+T {gpp} -75 154 0 0 0.15 0.15 {}
+L 7 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=gpn dir=in}
+T {gpn} -75 174 0 0 0.15 0.15 {}
+L 7 100 80 80 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=xp dir=out}
+T {xp} 75 74 0 1 0.15 0.15 {}
+L 7 100 100 80 100 {}
+B 5 97.5 97.5 102.5 102.5 {name=xn dir=out}
+T {xn} 75 94 0 1 0.15 0.15 {}
+L 7 100 120 80 120 {}
+B 5 97.5 117.5 102.5 122.5 {name=yp dir=out}
+T {yp} 75 114 0 1 0.15 0.15 {}
+L 7 100 140 80 140 {}
+B 5 97.5 137.5 102.5 142.5 {name=yn dir=out}
+T {yn} 75 134 0 1 0.15 0.15 {}
+L 7 100 160 80 160 {}
+B 5 97.5 157.5 102.5 162.5 {name=tail dir=out}
+T {tail} 75 154 0 1 0.15 0.15 {}
+L 7 -100 200 -80 200 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=vcmo dir=in}
+T {vcmo} -75 194 0 0 0.15 0.15 {}
+L 7 -100 220 -80 220 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=pd dir=in}
+T {pd} -75 214 0 0 0.15 0.15 {}
+L 7 100 180 80 180 {}
+B 5 97.5 177.5 102.5 182.5 {name=pdb dir=out}
+T {pdb} 75 174 0 1 0.15 0.15 {}
+T {@symname} -30 130 0 0 0.3 0.3 {}
+T {@name} -30 -40 0 0 0.2 0.2 {}
