@@ -3,7 +3,7 @@ function: channel output against Cs/Cf times the input
 .include benches/fixtures.spice
 .include spice/channel.spice
 
-.param t=500n fast=1 vicm=1.0
+.param t=500n fast=1 pre=0 tpre={pre*3u} vicm=1.0
 .param l0=0.1125 l1=0.1125 l2=0.1125 l3=0.1125 l4=0.1125 l5=-0.075 l6=0.00625 l7=0.1125 l8=0.45 l9=-0.3
 .param l10=0.025 l11=-0.45 l12=-0.1125 l13=0.075 l14=-0.00625 l15=-0.1125 l16=-0.45 l17=0.3 l18=-0.025 l19=0.45
 
@@ -18,13 +18,13 @@ xrefi vcmi vcmi_level reference
 xrefo vcmo vcmo_level reference
 
 * shunt input, one level per conversion, changed in mid-p2
-vvsig vsig 0 pwl(0 {l0} {1*t+t/4-0.5n} {l0} {1*t+t/4+0.5n} {l1} {2*t+t/4-0.5n} {l1} {2*t+t/4+0.5n} {l2}
-+ {3*t+t/4-0.5n} {l2} {3*t+t/4+0.5n} {l3} {4*t+t/4-0.5n} {l3} {4*t+t/4+0.5n} {l4} {5*t+t/4-0.5n} {l4} {5*t+t/4+0.5n} {l5}
-+ {6*t+t/4-0.5n} {l5} {6*t+t/4+0.5n} {l6} {7*t+t/4-0.5n} {l6} {7*t+t/4+0.5n} {l7} {8*t+t/4-0.5n} {l7} {8*t+t/4+0.5n} {l8}
-+ {9*t+t/4-0.5n} {l8} {9*t+t/4+0.5n} {l9} {10*t+t/4-0.5n} {l9} {10*t+t/4+0.5n} {l10} {11*t+t/4-0.5n} {l10} {11*t+t/4+0.5n} {l11}
-+ {12*t+t/4-0.5n} {l11} {12*t+t/4+0.5n} {l12} {13*t+t/4-0.5n} {l12} {13*t+t/4+0.5n} {l13} {14*t+t/4-0.5n} {l13} {14*t+t/4+0.5n} {l14}
-+ {15*t+t/4-0.5n} {l14} {15*t+t/4+0.5n} {l15} {16*t+t/4-0.5n} {l15} {16*t+t/4+0.5n} {l16} {17*t+t/4-0.5n} {l16} {17*t+t/4+0.5n} {l17}
-+ {18*t+t/4-0.5n} {l17} {18*t+t/4+0.5n} {l18} {19*t+t/4-0.5n} {l18} {19*t+t/4+0.5n} {l19})
+vvsig vsig 0 pwl(0 {l0} {tpre+1*t+t/4-0.5n} {l0} {tpre+1*t+t/4+0.5n} {l1} {tpre+2*t+t/4-0.5n} {l1} {tpre+2*t+t/4+0.5n} {l2}
++ {tpre+3*t+t/4-0.5n} {l2} {tpre+3*t+t/4+0.5n} {l3} {tpre+4*t+t/4-0.5n} {l3} {tpre+4*t+t/4+0.5n} {l4} {tpre+5*t+t/4-0.5n} {l4} {tpre+5*t+t/4+0.5n} {l5}
++ {tpre+6*t+t/4-0.5n} {l5} {tpre+6*t+t/4+0.5n} {l6} {tpre+7*t+t/4-0.5n} {l6} {tpre+7*t+t/4+0.5n} {l7} {tpre+8*t+t/4-0.5n} {l7} {tpre+8*t+t/4+0.5n} {l8}
++ {tpre+9*t+t/4-0.5n} {l8} {tpre+9*t+t/4+0.5n} {l9} {tpre+10*t+t/4-0.5n} {l9} {tpre+10*t+t/4+0.5n} {l10} {tpre+11*t+t/4-0.5n} {l10} {tpre+11*t+t/4+0.5n} {l11}
++ {tpre+12*t+t/4-0.5n} {l11} {tpre+12*t+t/4+0.5n} {l12} {tpre+13*t+t/4-0.5n} {l12} {tpre+13*t+t/4+0.5n} {l13} {tpre+14*t+t/4-0.5n} {l13} {tpre+14*t+t/4+0.5n} {l14}
++ {tpre+15*t+t/4-0.5n} {l14} {tpre+15*t+t/4+0.5n} {l15} {tpre+16*t+t/4-0.5n} {l15} {tpre+16*t+t/4+0.5n} {l16} {tpre+17*t+t/4-0.5n} {l16} {tpre+17*t+t/4+0.5n} {l17}
++ {tpre+18*t+t/4-0.5n} {l17} {tpre+18*t+t/4+0.5n} {l18} {tpre+19*t+t/4-0.5n} {l18} {tpre+19*t+t/4+0.5n} {l19})
 vvcm vcm 0 {vicm}
 xshunt inp inn vsig vcm shunt
 
@@ -32,11 +32,14 @@ xshunt inp inn vsig vcm shunt
 * The range toggles on the rising clock edge, the worst case for the converter's sample.
 * The operating point is always taken with the fast bias, which falls to the slow setting
 * in the first nanoseconds when fast=0.
-vclk clk_d 0 pulse(0 {vddd} {t/2-0.5n} 1n 1n {t/2-1n} {t})
+* In the slow runs six 2 MS/s periods come first, with the bias already slow, so that the
+* CMFB reaches its slow-speed level in small steps before the first 200 kS/s period.
+vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 6)
+vclk clk_d clk_pre pulse(0 {vddd} {tpre+t/2-0.5n} 1n 1n {t/2-1n} {t})
 vrange range_d 0 pwl(0 {vddd}
-+ {8*t+t/2-0.5n} {vddd} {8*t+t/2+0.5n} 0
-+ {12*t+t/2-0.5n} 0 {12*t+t/2+0.5n} {vddd}
-+ {16*t+t/2-0.5n} {vddd} {16*t+t/2+0.5n} 0)
++ {tpre+8*t+t/2-0.5n} {vddd} {tpre+8*t+t/2+0.5n} 0
++ {tpre+12*t+t/2-0.5n} 0 {tpre+12*t+t/2+0.5n} {vddd}
++ {tpre+16*t+t/2-0.5n} {vddd} {tpre+16*t+t/2+0.5n} 0)
 vpd pd_d 0 0
 vspeed speed_d 0 pwl(0 {vddd} 1n {vddd} 2n {fast*vddd})
 xdclk clk clk_d driver
@@ -50,7 +53,7 @@ xadc outp outn smp 0 sampler
 
 * start near the running state; these nodes see only capacitors in p2
 .ic v(xdut.xp)=1.6 v(xdut.xn)=1.6 v(xdut.bp)={vicm} v(xdut.bn)={vicm}
-.ic v(xdut.xota.vcmfb)=0.787 v(xdut.outp)=1.2 v(xdut.outn)=1.2 v(xdut.xcap.lat8)={vdd} v(xdut.xcap.lat8b)=0
+.ic v(xdut.xota.vcmfb)=0.787 v(outp)=1.2 v(outn)=1.2 v(xdut.xcap.lat8)={vdd} v(xdut.xcap.lat8b)=0
 
 .options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
 .control
@@ -66,9 +69,9 @@ wrdata function_fast.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 * run 200 kS/s: 4 warm-up conversions, then x8 at two levels
 alterparam t=5u
 alterparam fast=0
+alterparam pre=1
 reset
-option chgtol=1e-14 itl4=10
-tran 1n 32.65u 0 20n
+tran 1n 35.65u 0 20n
 rusage time
 wrdata function_slow.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 .endc

@@ -3,7 +3,7 @@ offset: input-referred offset of one mismatch sample, zero input
 .include benches/fixtures.spice
 .include spice/channel.spice
 
-.param t=500n fast=1
+.param t=500n fast=1 pre=0 tpre={pre*3u}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -20,11 +20,14 @@ vvsig vsig 0 0
 vvcm vcm 0 1.0
 xshunt inp inn vsig vcm shunt
 
-* clock and controls: six conversions in x8, then four in x2
+* clock and controls: six conversions in x8, then two in x2
 * The operating point is always taken with the fast bias, which falls to the slow setting
 * in the first nanoseconds when fast=0.
-vclk clk_d 0 pulse(0 {vddd} {t/2-0.5n} 1n 1n {t/2-1n} {t})
-vrange range_d 0 pwl(0 {vddd} {6*t+t/2-0.5n} {vddd} {6*t+t/2+0.5n} 0)
+* In the slow runs six 2 MS/s periods come first, with the bias already slow, so that the
+* CMFB reaches its slow-speed level in small steps before the first 200 kS/s period.
+vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 6)
+vclk clk_d clk_pre pulse(0 {vddd} {tpre+t/2-0.5n} 1n 1n {t/2-1n} {t})
+vrange range_d 0 pwl(0 {vddd} {tpre+6*t+t/2-0.5n} {vddd} {tpre+6*t+t/2+0.5n} 0)
 vpd pd_d 0 0
 vspeed speed_d 0 pwl(0 {vddd} 1n {vddd} 2n {fast*vddd})
 xdclk clk clk_d driver
@@ -38,7 +41,7 @@ xadc outp outn smp 0 sampler
 
 * start near the running state; these nodes see only capacitors in p2
 .ic v(xdut.xp)=1.6 v(xdut.xn)=1.6 v(xdut.bp)=1.0 v(xdut.bn)=1.0
-.ic v(xdut.xota.vcmfb)=0.787 v(xdut.outp)=1.2 v(xdut.outn)=1.2 v(xdut.xcap.lat8)={vdd} v(xdut.xcap.lat8b)=0
+.ic v(xdut.xota.vcmfb)=0.787 v(outp)=1.2 v(outn)=1.2 v(xdut.xcap.lat8)={vdd} v(xdut.xcap.lat8b)=0
 
 .options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
 .control
@@ -47,16 +50,16 @@ set wr_vecnames
 save v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
 * run 2 MS/s
-tran 1n 5.4u 0 10n
+tran 1n 4.3u 0 10n
 rusage time
 wrdata offset_fast.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
 * run 200 kS/s
 alterparam t=5u
 alterparam fast=0
+alterparam pre=1
 reset
-option chgtol=1e-14 itl4=10
-tran 1n 52.65u 0 20n
+tran 1n 45.65u 0 20n
 rusage time
 wrdata offset_slow.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 .endc

@@ -3,7 +3,7 @@ power: supply power of both rails at 2 MS/s and 200 kS/s
 .include benches/fixtures.spice
 .include spice/channel.spice
 
-.param t=500n fast=1
+.param t=500n fast=1 pre=0 tpre={pre*3u}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -23,7 +23,10 @@ xshunt inp inn vsig vcm shunt
 * clock and controls
 * The operating point is always taken with the fast bias, which falls to the slow setting
 * in the first nanoseconds when fast=0.
-vclk clk_d 0 pulse(0 {vddd} {t/2-0.5n} 1n 1n {t/2-1n} {t})
+* In the slow runs six 2 MS/s periods come first, with the bias already slow, so that the
+* CMFB reaches its slow-speed level in small steps before the first 200 kS/s period.
+vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 6)
+vclk clk_d clk_pre pulse(0 {vddd} {tpre+t/2-0.5n} 1n 1n {t/2-1n} {t})
 vrange range_d 0 {vddd}
 vpd pd_d 0 0
 vspeed speed_d 0 pwl(0 {vddd} 1n {vddd} 2n {fast*vddd})
@@ -38,7 +41,7 @@ xadc outp outn smp 0 sampler
 
 * start near the running state; these nodes see only capacitors in p2
 .ic v(xdut.xp)=1.6 v(xdut.xn)=1.6 v(xdut.bp)=1.0 v(xdut.bn)=1.0
-.ic v(xdut.xota.vcmfb)=0.787 v(xdut.outp)=1.2 v(xdut.outn)=1.2 v(xdut.xcap.lat8)={vdd} v(xdut.xcap.lat8b)=0
+.ic v(xdut.xota.vcmfb)=0.787 v(outp)=1.2 v(outn)=1.2 v(xdut.xcap.lat8)={vdd} v(xdut.xcap.lat8b)=0
 
 .options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
 .control
@@ -57,14 +60,14 @@ set fast_mw = "$&fast_mw"
 * run 200 kS/s
 alterparam t=5u
 alterparam fast=0
+alterparam pre=1
 reset
-option chgtol=1e-14 itl4=10
-tran 1n 42.6u 0 20n
+tran 1n 45.6u 0 20n
 rusage time
-meas tran idd_slow avg i(vdd) from=22.5u to=42.5u
-meas tran iddd_slow avg i(vddd) from=22.5u to=42.5u
-meas tran vdd_slow avg v(vdd) from=22.5u to=42.5u
-meas tran vddd_slow avg v(vddd) from=22.5u to=42.5u
+meas tran idd_slow avg i(vdd) from=25.5u to=45.5u
+meas tran iddd_slow avg i(vddd) from=25.5u to=45.5u
+meas tran vdd_slow avg v(vdd) from=25.5u to=45.5u
+meas tran vddd_slow avg v(vddd) from=25.5u to=45.5u
 let slow_mw = -1e3 * (idd_slow * vdd_slow + iddd_slow * vddd_slow)
 
 echo "fast_mw = $fast_mw"

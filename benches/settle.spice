@@ -44,7 +44,7 @@ xadc outp outn smp 0 sampler
 
 * start near the running state; these nodes see only capacitors in p2
 .ic v(xdut.xp)=1.6 v(xdut.xn)=1.6 v(xdut.bp)=1.0 v(xdut.bn)=1.0
-.ic v(xdut.xota.vcmfb)=0.787 v(xdut.outp)=1.2 v(xdut.outn)=1.2 v(xdut.xcap.lat8)={rx8*vdd} v(xdut.xcap.lat8b)={(1-rx8)*vdd}
+.ic v(xdut.xota.vcmfb)=0.787 v(outp)=1.2 v(outn)=1.2 v(xdut.xcap.lat8)={rx8*vdd} v(xdut.xcap.lat8b)={(1-rx8)*vdd}
 
 .options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
 .control

@@ -38,7 +38,7 @@ xadc outp outn smp 0 sampler
 * start near the running state; these nodes see only capacitors in p2. The cold run starts
 * from zero charge instead.
 .ic v(xdut.xp)={1.6*(1-cold)} v(xdut.xn)={1.6*(1-cold)} v(xdut.bp)={1-cold} v(xdut.bn)={1-cold}
-.ic v(xdut.xota.vcmfb)={0.787*(1-cold)} v(xdut.outp)={1.2*(1-cold)} v(xdut.outn)={1.2*(1-cold)} v(xdut.xcap.lat8)={vdd*(1-cold)} v(xdut.xcap.lat8b)=0
+.ic v(xdut.xota.vcmfb)={0.787*(1-cold)} v(outp)={1.2*(1-cold)} v(outn)={1.2*(1-cold)} v(xdut.xcap.lat8)={vdd*(1-cold)} v(xdut.xcap.lat8b)=0
 
 .options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
 .control

@@ -189,8 +189,8 @@ def test_tables_that_are_missing_or_garbled_fail(tmp_path):
 
 def test_post_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     write_table(tmp_path / "function_fast.dat", synthetic(LEVELS, RANGES, ideal))
-    write_table(tmp_path / "function_slow.dat", synthetic(LEVELS[:3], RANGES[:3], lambda v, x8: ideal(v, x8) + 2e-3))
-    assert post.main(["function", "--dir", str(tmp_path), "--vddd", "1.2", "--warmup", "1"]) == 0
+    write_table(tmp_path / "function_slow.dat", synthetic(LEVELS[:4], RANGES[:4], lambda v, x8: ideal(v, x8) + 2e-3))
+    assert post.main(["function", "--dir", str(tmp_path), "--vddd", "1.2", "--warmup", "1", "--pre", "1"]) == 0
     assert "error_pct_fs = 0.1\n" in capsys.readouterr().out
 
     (tmp_path / "function_slow.dat").write_text((CASES / "garbled.dat").read_text())
