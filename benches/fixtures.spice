@@ -13,9 +13,9 @@ cboardn inn 0 47p
 cboard inp inn 100p
 .ends
 
-* Reference from the chip's buffer: output impedance and decoupling
+* Reference from the chip's buffer: 10 ohm output impedance and decoupling
 .subckt reference out level
-rout level out 100
+rout level out 10
 cdecap out 0 50p
 .ends
 

@@ -3,17 +3,21 @@ function: channel output against Cs/Cf times the input
 .include benches/fixtures.spice
 .include spice/channel.spice
 
-.param t=500n fast=1 pre=0 tpre={pre*3u} vicm=1.0
+.param t=500n fast=1 pre=0 tpre={pre*4u} vicm=1.0
 .param l0=0.1125 l1=0.1125 l2=0.1125 l3=0.1125 l4=0.1125 l5=-0.075 l6=0.00625 l7=0.1125 l8=0.45 l9=-0.3
 .param l10=0.025 l11=-0.45 l12=-0.1125 l13=0.075 l14=-0.00625 l15=-0.1125 l16=-0.45 l17=0.3 l18=-0.025 l19=0.45
 
+* Every run powers up from zero charge: the supplies, references and inputs ramp in 200 ns
+* and the transient starts without an operating point (uic), because the operating point of
+* the switched-capacitor nodes is not defined.
+
 * supplies
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
+vdd vdd 0 pwl(0 0 200n {vdd})
+vddd vddd 0 pwl(0 0 200n {vddd})
 
 * references
-vcmi_level vcmi_level 0 1.6
-vcmo_level vcmo_level 0 1.2
+vcmi_level vcmi_level 0 pwl(0 0 200n 1.6)
+vcmo_level vcmo_level 0 pwl(0 0 200n 1.2)
 xrefi vcmi vcmi_level reference
 xrefo vcmo vcmo_level reference
 
@@ -25,23 +29,22 @@ vvsig vsig 0 pwl(0 {l0} {tpre+1*t+t/4-0.5n} {l0} {tpre+1*t+t/4+0.5n} {l1} {tpre+
 + {tpre+12*t+t/4-0.5n} {l11} {tpre+12*t+t/4+0.5n} {l12} {tpre+13*t+t/4-0.5n} {l12} {tpre+13*t+t/4+0.5n} {l13} {tpre+14*t+t/4-0.5n} {l13} {tpre+14*t+t/4+0.5n} {l14}
 + {tpre+15*t+t/4-0.5n} {l14} {tpre+15*t+t/4+0.5n} {l15} {tpre+16*t+t/4-0.5n} {l15} {tpre+16*t+t/4+0.5n} {l16} {tpre+17*t+t/4-0.5n} {l16} {tpre+17*t+t/4+0.5n} {l17}
 + {tpre+18*t+t/4-0.5n} {l17} {tpre+18*t+t/4+0.5n} {l18} {tpre+19*t+t/4-0.5n} {l18} {tpre+19*t+t/4+0.5n} {l19})
-vvcm vcm 0 {vicm}
+vvcm vcm 0 pwl(0 0 200n {vicm})
 xshunt inp inn vsig vcm shunt
 
 * clock and controls
 * The range toggles on the rising clock edge, the worst case for the converter's sample.
-* The operating point is always taken with the fast bias, which falls to the slow setting
-* in the first nanoseconds when fast=0.
-* In the slow runs six 2 MS/s periods come first, with the bias already slow, so that the
-* CMFB reaches its slow-speed level in small steps before the first 200 kS/s period.
-vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 6)
+* Each run powers up with the fast bias. In the slow runs the bias falls to its slow setting
+* at 2.5 us while eight 2 MS/s periods still run, so that the CMFB reaches its slow-speed
+* level in small steps before the first 200 kS/s period.
+vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 8)
 vclk clk_d clk_pre pulse(0 {vddd} {tpre+t/2-0.5n} 1n 1n {t/2-1n} {t})
-vrange range_d 0 pwl(0 {vddd}
+vrange range_d 0 pwl(0 0 200n {vddd}
 + {tpre+8*t+t/2-0.5n} {vddd} {tpre+8*t+t/2+0.5n} 0
 + {tpre+12*t+t/2-0.5n} 0 {tpre+12*t+t/2+0.5n} {vddd}
 + {tpre+16*t+t/2-0.5n} {vddd} {tpre+16*t+t/2+0.5n} 0)
 vpd pd_d 0 0
-vspeed speed_d 0 pwl(0 {vddd} 1n {vddd} 2n {fast*vddd})
+vspeed speed_d 0 pwl(0 0 200n {vddd} 2.5u {vddd} 2.501u {fast*vddd})
 xdclk clk clk_d driver
 xdrange range_x8 range_d driver
 xdpd pd pd_d driver
@@ -51,18 +54,16 @@ xdspeed speed_fast speed_d driver
 xdut inp inn outp outn vcmi vcmo clk pd range_x8 speed_fast smp vdd vddd 0 channel
 xadc outp outn smp 0 sampler
 
-* start near the running state; these nodes see only capacitors in p2
-.ic v(xdut.xp)=1.6 v(xdut.xn)=1.6 v(xdut.bp)={vicm} v(xdut.bn)={vicm}
-.ic v(xdut.xota.vcmfb)=0.787 v(outp)=1.2 v(outn)=1.2 v(xdut.xcap.lat8)={vdd} v(xdut.xcap.lat8b)=0
 
-.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
+
+.options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
-* run 2 MS/s: 4 warm-up conversions, then x8 and x2 blocks of four
-tran 1n 10.4u 0 10n
+* run 2 MS/s: 6 warm-up conversions, then x8 and x2 blocks of four
+tran 1n 10.4u 0 10n uic
 rusage time
 wrdata function_fast.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
@@ -71,7 +72,7 @@ alterparam t=5u
 alterparam fast=0
 alterparam pre=1
 reset
-tran 1n 35.65u 0 20n
+tran 1n 36.65u 0 20n uic
 rusage time
 wrdata function_slow.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 .endc

@@ -2,8 +2,9 @@ noise: input-referred noise estimate, x8, 2 MS/s
 
 .include benches/fixtures.spice
 
-* vfix is the refresh capacitors' level, taken from a first .op
-.param vfix=0.4
+* vfix is the refresh capacitors' level, taken from a first .op. fixp and fixn are the
+* summing-node fixture sources, servoed onto vcmi.
+.param vfix=0.4 fixp=0 fixn=0
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -33,8 +34,10 @@ xota vdd 0 xn xp outp outn vcmo ibmain ibauxn ibauxp ibcm p1 p1b p2 p2b pdh ota
 xadc outp outn smp 0 sampler
 
 * summing-node fixtures, 1 TOhm to vcmi
-rsp xp vcmi 1e12
-rsn xn vcmi 1e12
+rsp xp resetp 1e12
+vsp resetp vcmi {fixp}
+rsn xn resetn 1e12
+vsn resetn vcmi {fixn}
 
 * bottom-plate fixtures, 2 TOhm each, so 1 TOhm once S3 shorts bp to bn
 rbp bp icm 2e12
@@ -59,7 +62,9 @@ btemp kelvin 0 v = temper + 273.15
 
 * No rshunt here: 1 TOhm to ground on every node would fight the 1 TOhm fixtures.
 * gmin=1e-18 keeps the added junction conductances well below the fixtures' 1e-12 S.
-.options method=gear gmin=1e-18
+* abstol=1e-15 solves the nodes behind 1 TOhm to 1 mV, and itl1=500 lets the direct .op finish.
+* With the default 1 pA and 100 iterations, a servoed .op can fail outright.
+.options method=gear gmin=1e-18 abstol=1e-15 itl1=500
 
 .control
 set num_threads=1
@@ -69,11 +74,69 @@ op
 let vbref = v(xota.vbref)
 let level = 1.2 - vbref
 alterparam vfix = $&level
+set refresh = $&level
 reset
 echo "# vbref = $&vbref V, fixture source vcmo - vbref = $&level V"
 
-* operating-point check
+* servo the fixture sources
+* The real summing nodes are reset to vcmi in every p1 and the refresh capacitors restore
+* the charge on vcmfb every period, so leakage never builds up. Each fixture source is
+* therefore moved by its own node's error and the .op repeated, at most six times.
+* An .op that lands farther off than the best one so far is taken as another state, and the
+* next try starts again from the best one with 0.7 of the step. A node that barely follows its
+* source is held by something other than leakage, so the servo stops there.
+set fixp = 0
+set fixn = 0
+set fixcm = $refresh
+set bestbad = 1e9
+set step = 1
 op
+repeat 5
+  let errp = v(xp) - 1.6
+  let errn = v(xn) - 1.6
+  let errcm = (v(outp) + v(outn))/2 - 1.2
+  if abs(errp) lt 5e-3 and abs(errn) lt 5e-3 and abs(errcm) lt 10e-3
+    break
+  end
+  let bad = abs(errp)/5e-3
+  if abs(errn)/5e-3 gt bad
+    let bad = abs(errn)/5e-3
+  end
+  if abs(errcm)/10e-3 gt bad
+    let bad = abs(errcm)/10e-3
+  end
+  if bad gt 0.5*$bestbad and bad lt $bestbad
+    break
+  end
+  if bad lt $bestbad
+    set bestbad = $&bad
+    set basep = $fixp
+    set basen = $fixn
+    set basecm = $fixcm
+    set dp = $&errp
+    set dn = $&errn
+    set dcm = $&errcm
+    set step = 1
+  else
+    let fraction = 0.7*$step
+    set step = $&fraction
+  end
+  let fix = $basep - $step*($dp)
+  set fixp = $&fix
+  let fix = $basen - $step*($dn)
+  set fixn = $&fix
+  let fix = $basecm - $step*($dcm)
+  set fixcm = $&fix
+  echo "# servo: xp-vcmi = $&errp V, xn-vcmi = $&errn V, out cm-vcmo = $&errcm V, next sources $fixp V, $fixn V, $fixcm V"
+  alterparam fixp = $fixp
+  alterparam fixn = $fixn
+  alterparam vfix = $fixcm
+  reset
+  op
+end
+echo "# servo: summing-node sources $fixp V, $fixn V, CMFB sources $fixcm V"
+
+* operating-point check
 let errp = v(xp) - 1.6
 let errn = v(xn) - 1.6
 let errcm = (v(outp) + v(outn))/2 - 1.2

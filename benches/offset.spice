@@ -3,33 +3,36 @@ offset: input-referred offset of one mismatch sample, zero input
 .include benches/fixtures.spice
 .include spice/channel.spice
 
-.param t=500n fast=1 pre=0 tpre={pre*3u}
+.param t=500n fast=1 pre=0 tpre={pre*4u} ktoggle=8
+
+* Every run powers up from zero charge: the supplies, references and inputs ramp in 200 ns
+* and the transient starts without an operating point (uic), because the operating point of
+* the switched-capacitor nodes is not defined.
 
 * supplies
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
+vdd vdd 0 pwl(0 0 200n {vdd})
+vddd vddd 0 pwl(0 0 200n {vddd})
 
 * references
-vcmi_level vcmi_level 0 1.6
-vcmo_level vcmo_level 0 1.2
+vcmi_level vcmi_level 0 pwl(0 0 200n 1.6)
+vcmo_level vcmo_level 0 pwl(0 0 200n 1.2)
 xrefi vcmi vcmi_level reference
 xrefo vcmo vcmo_level reference
 
 * shunt input at zero
 vvsig vsig 0 0
-vvcm vcm 0 1.0
+vvcm vcm 0 pwl(0 0 200n 1.0)
 xshunt inp inn vsig vcm shunt
 
-* clock and controls: six conversions in x8, then two in x2
-* The operating point is always taken with the fast bias, which falls to the slow setting
-* in the first nanoseconds when fast=0.
-* In the slow runs six 2 MS/s periods come first, with the bias already slow, so that the
-* CMFB reaches its slow-speed level in small steps before the first 200 kS/s period.
-vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 6)
+* clock and controls: x8 up to conversion ktoggle, then x2
+* Each run powers up with the fast bias. In the slow runs the bias falls to its slow setting
+* at 2.5 us while eight 2 MS/s periods still run, so that the CMFB reaches its slow-speed
+* level in small steps before the first 200 kS/s period.
+vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 8)
 vclk clk_d clk_pre pulse(0 {vddd} {tpre+t/2-0.5n} 1n 1n {t/2-1n} {t})
-vrange range_d 0 pwl(0 {vddd} {tpre+6*t+t/2-0.5n} {vddd} {tpre+6*t+t/2+0.5n} 0)
+vrange range_d 0 pwl(0 0 200n {vddd} {tpre+ktoggle*t+t/2-0.5n} {vddd} {tpre+ktoggle*t+t/2+0.5n} 0)
 vpd pd_d 0 0
-vspeed speed_d 0 pwl(0 {vddd} 1n {vddd} 2n {fast*vddd})
+vspeed speed_d 0 pwl(0 0 200n {vddd} 2.5u {vddd} 2.501u {fast*vddd})
 xdclk clk clk_d driver
 xdrange range_x8 range_d driver
 xdpd pd pd_d driver
@@ -39,18 +42,16 @@ xdspeed speed_fast speed_d driver
 xdut inp inn outp outn vcmi vcmo clk pd range_x8 speed_fast smp vdd vddd 0 channel
 xadc outp outn smp 0 sampler
 
-* start near the running state; these nodes see only capacitors in p2
-.ic v(xdut.xp)=1.6 v(xdut.xn)=1.6 v(xdut.bp)=1.0 v(xdut.bn)=1.0
-.ic v(xdut.xota.vcmfb)=0.787 v(outp)=1.2 v(outn)=1.2 v(xdut.xcap.lat8)={vdd} v(xdut.xcap.lat8b)=0
 
-.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
+
+.options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
 * run 2 MS/s
-tran 1n 4.3u 0 10n
+tran 1n 5.3u 0 10n uic
 rusage time
 wrdata offset_fast.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
@@ -58,8 +59,9 @@ wrdata offset_fast.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 alterparam t=5u
 alterparam fast=0
 alterparam pre=1
+alterparam ktoggle=6
 reset
-tran 1n 45.65u 0 20n
+tran 1n 46.65u 0 20n uic
 rusage time
 wrdata offset_slow.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 .endc

@@ -8,7 +8,7 @@ ota_loop: amplifier loop gains in the p2 state
 
 * x8, fast and ph2 select the case. vfix is the refresh capacitors' level, taken from a first .op.
 * margin=1 closes the summing-node fixtures on the outputs so that the outputs sit at 1.2 V -+ swing.
-.param x8=1 fast=1 ph2=1 vfix=0.413 margin=0 swing=0 rsum=1e12
+.param x8=1 fast=1 ph2=1 vfix=0.413 margin=0 swing=0 rsum=1e12 fixp=0 fixn=0
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -61,8 +61,10 @@ vgpn gpnm gpn dc 0 ac 0
 igpn 0 gpnm dc 0 ac 0
 
 * summing-node fixtures, 1 TOhm to vcmi (0.04 Hz with 3.6 pF)
-rsp xp sfp {rsum}
-rsn xn sfn {rsum}
+rsp xp resetp {rsum}
+vsp resetp sfp {fixp}
+rsn xn resetn {rsum}
+vsn resetn sfn {fixn}
 bsfp sfp 0 v = v(vcmi) + {margin}*(v(outp) - 1.2 + {swing})
 bsfn sfn 0 v = v(vcmi) + {margin}*(v(outn) - 1.2 - {swing})
 
@@ -81,7 +83,9 @@ vfn fn vcmfb {vfix}
 
 * No rshunt here: 1 TOhm to ground on every node would fight the 1 TOhm fixtures.
 * gmin=1e-18 keeps the added junction conductances well below the fixtures' 1e-12 S.
-.options method=gear gmin=1e-18
+* abstol=1e-15 solves the nodes behind 1 TOhm to 1 mV, and itl1=500 lets the direct .op finish.
+* With the default 1 pA and 100 iterations, a servoed .op can fail outright.
+.options method=gear gmin=1e-18 abstol=1e-15 itl1=500
 
 .control
 set num_threads=1
@@ -94,22 +98,85 @@ foreach speed 1 0
   alterparam ph2 = 1
   alterparam margin = 0
   alterparam swing = 0
+  alterparam fixp = 0
+  alterparam fixn = 0
   reset
   op
   let vbref = v(vbref)
   let level = 1.2 - vbref
   alterparam vfix = $&level
+  set refresh = $&level
   echo "# fast=$speed: vbref = $&vbref V, fixture source vcmo - vbref = $&level V"
 
   foreach gain 1 0
     foreach phase 1 0
       alterparam x8 = $gain
       alterparam ph2 = $phase
+      alterparam fixp = 0
+      alterparam fixn = 0
+      alterparam vfix = $refresh
       reset
       set case = "fast=$speed x8=$gain p2=$phase"
 
-      * operating-point check
+      * servo the fixture sources
+      * The real summing nodes are reset to vcmi in every p1 and the refresh capacitors restore
+      * the charge on vcmfb every period, so leakage never builds up. Each fixture source is
+      * therefore moved by its own node's error and the .op repeated, at most six times.
+      * An .op that lands farther off than the best one so far is taken as another state, and the
+      * next try starts again from the best one with 0.7 of the step. A node that barely follows its
+      * source is held by something other than leakage, so the servo stops there.
+      set fixp = 0
+      set fixn = 0
+      set fixcm = $refresh
+      set bestbad = 1e9
+      set step = 1
       op
+      repeat 5
+        let errp = v(xp) - 1.6
+        let errn = v(xn) - 1.6
+        let errcm = (v(outp) + v(outn))/2 - 1.2
+        if abs(errp) lt 5e-3 and abs(errn) lt 5e-3 and abs(errcm) lt 10e-3
+          break
+        end
+        let bad = abs(errp)/5e-3
+        if abs(errn)/5e-3 gt bad
+          let bad = abs(errn)/5e-3
+        end
+        if abs(errcm)/10e-3 gt bad
+          let bad = abs(errcm)/10e-3
+        end
+        if bad gt 0.5*$bestbad and bad lt $bestbad
+          break
+        end
+        if bad lt $bestbad
+          set bestbad = $&bad
+          set basep = $fixp
+          set basen = $fixn
+          set basecm = $fixcm
+          set dp = $&errp
+          set dn = $&errn
+          set dcm = $&errcm
+          set step = 1
+        else
+          let fraction = 0.7*$step
+          set step = $&fraction
+        end
+        let fix = $basep - $step*($dp)
+        set fixp = $&fix
+        let fix = $basen - $step*($dn)
+        set fixn = $&fix
+        let fix = $basecm - $step*($dcm)
+        set fixcm = $&fix
+        echo "# servo $case: xp-vcmi = $&errp V, xn-vcmi = $&errn V, out cm-vcmo = $&errcm V, next sources $fixp V, $fixn V, $fixcm V"
+        alterparam fixp = $fixp
+        alterparam fixn = $fixn
+        alterparam vfix = $fixcm
+        reset
+        op
+      end
+      echo "# servo $case: summing-node sources $fixp V, $fixn V, CMFB sources $fixcm V"
+
+      * operating-point check
       let errp = v(xp) - 1.6
       let errn = v(xn) - 1.6
       let errcm = (v(outp) + v(outn))/2 - 1.2
@@ -273,6 +340,9 @@ foreach speed 1 0
   alterparam ph2 = 1
   alterparam margin = 1
   alterparam rsum = 1e9
+  alterparam fixp = 0
+  alterparam fixn = 0
+  alterparam vfix = $refresh
   foreach level 0.5 -0.5
     alterparam swing = $level
     reset

@@ -6,22 +6,26 @@ settle: settling at 2 MS/s against a tenfold amplify phase
 * p2len is the amplify phase of the judged conversion
 .param t=500n p2len=250n rx8=1 lstep=0.11875
 
+* Every run powers up from zero charge: the supplies, references and inputs ramp in 200 ns
+* and the transient starts without an operating point (uic), because the operating point of
+* the switched-capacitor nodes is not defined.
+
 * supplies
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
+vdd vdd 0 pwl(0 0 200n {vdd})
+vddd vddd 0 pwl(0 0 200n {vddd})
 
 * references
-vcmi_level vcmi_level 0 1.6
-vcmo_level vcmo_level 0 1.2
+vcmi_level vcmi_level 0 pwl(0 0 200n 1.6)
+vcmo_level vcmo_level 0 pwl(0 0 200n 1.2)
 xrefi vcmi vcmi_level reference
 xrefo vcmo vcmo_level reference
 
-* shunt input: five conversions at -0.95 FS, then the step to +0.95 FS
-vvsig vsig 0 pwl(0 {-lstep} {5*t+t/4-0.5n} {-lstep} {5*t+t/4+0.5n} {lstep})
-vvcm vcm 0 1.0
+* shunt input: seven conversions at -0.95 FS, then the step to +0.95 FS
+vvsig vsig 0 pwl(0 {-lstep} {7*t+t/4-0.5n} {-lstep} {7*t+t/4+0.5n} {lstep})
+vvcm vcm 0 pwl(0 0 200n 1.0)
 xshunt inp inn vsig vcm shunt
 
-* clock: six conversions, the last with an amplify phase of p2len
+* clock: eight conversions, the last with an amplify phase of p2len
 vclk clk_d 0 pwl(0 0
 + {0.5*t-0.5n} 0 {0.5*t+0.5n} {vddd} {1*t-0.5n} {vddd} {1*t+0.5n} 0
 + {1.5*t-0.5n} 0 {1.5*t+0.5n} {vddd} {2*t-0.5n} {vddd} {2*t+0.5n} 0
@@ -29,10 +33,12 @@ vclk clk_d 0 pwl(0 0
 + {3.5*t-0.5n} 0 {3.5*t+0.5n} {vddd} {4*t-0.5n} {vddd} {4*t+0.5n} 0
 + {4.5*t-0.5n} 0 {4.5*t+0.5n} {vddd} {5*t-0.5n} {vddd} {5*t+0.5n} 0
 + {5.5*t-0.5n} 0 {5.5*t+0.5n} {vddd} {6*t-0.5n} {vddd} {6*t+0.5n} 0
-+ {6*t+p2len-0.5n} 0 {6*t+p2len+0.5n} {vddd})
-vrange range_d 0 {rx8*vddd}
++ {6.5*t-0.5n} 0 {6.5*t+0.5n} {vddd} {7*t-0.5n} {vddd} {7*t+0.5n} 0
++ {7.5*t-0.5n} 0 {7.5*t+0.5n} {vddd} {8*t-0.5n} {vddd} {8*t+0.5n} 0
++ {8*t+p2len-0.5n} 0 {8*t+p2len+0.5n} {vddd})
+vrange range_d 0 pwl(0 0 200n {rx8*vddd})
 vpd pd_d 0 0
-vspeed speed_d 0 {vddd}
+vspeed speed_d 0 pwl(0 0 200n {vddd})
 xdclk clk clk_d driver
 xdrange range_x8 range_d driver
 xdpd pd pd_d driver
@@ -42,23 +48,21 @@ xdspeed speed_fast speed_d driver
 xdut inp inn outp outn vcmi vcmo clk pd range_x8 speed_fast smp vdd vddd 0 channel
 xadc outp outn smp 0 sampler
 
-* start near the running state; these nodes see only capacitors in p2
-.ic v(xdut.xp)=1.6 v(xdut.xn)=1.6 v(xdut.bp)=1.0 v(xdut.bn)=1.0
-.ic v(xdut.xota.vcmfb)=0.787 v(outp)=1.2 v(outn)=1.2 v(xdut.xcap.lat8)={rx8*vdd} v(xdut.xcap.lat8b)={(1-rx8)*vdd}
 
-.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
+
+.options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
 * run x8, normal then tenfold amplify phase
-tran 1n 3.4u 0 10n
+tran 1n 4.3u 0 10n uic
 rusage time
 wrdata settle_x8.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 alterparam p2len=2.5u
 reset
-tran 1n 5.65u 0 10n
+tran 1n 6.55u 0 10n uic
 wrdata settle_x8_long.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
 * run x2, normal then tenfold amplify phase
@@ -66,11 +70,11 @@ alterparam rx8=0
 alterparam lstep=0.475
 alterparam p2len=250n
 reset
-tran 1n 3.4u 0 10n
+tran 1n 4.3u 0 10n uic
 wrdata settle_x2.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 alterparam p2len=2.5u
 reset
-tran 1n 5.65u 0 10n
+tran 1n 6.55u 0 10n uic
 rusage time
 wrdata settle_x2_long.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 .endc

@@ -6,26 +6,30 @@ thd: x2, 1.8 Vpp differential output near fs/2
 * 29 cycles in 64 conversions at 2 MS/s
 .param t=500n fin={29/(64*t)} vicm=1.0
 
+* Every run powers up from zero charge: the supplies, references and inputs ramp in 200 ns
+* and the transient starts without an operating point (uic), because the operating point of
+* the switched-capacitor nodes is not defined.
+
 * supplies
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
+vdd vdd 0 pwl(0 0 200n {vdd})
+vddd vddd 0 pwl(0 0 200n {vddd})
 
 * references
-vcmi_level vcmi_level 0 1.6
-vcmo_level vcmo_level 0 1.2
+vcmi_level vcmi_level 0 pwl(0 0 200n 1.6)
+vcmo_level vcmo_level 0 pwl(0 0 200n 1.2)
 xrefi vcmi vcmi_level reference
 xrefo vcmo vcmo_level reference
 
 * shunt input, 0.9 Vpp differential
 vvsig vsig 0 sin(0 0.45 {fin})
-vvcm vcm 0 {vicm}
+vvcm vcm 0 pwl(0 0 200n {vicm})
 xshunt inp inn vsig vcm shunt
 
 * clock and controls
 vclk clk_d 0 pulse(0 {vddd} {t/2-0.5n} 1n 1n {t/2-1n} {t})
 vrange range_d 0 0
 vpd pd_d 0 0
-vspeed speed_d 0 {vddd}
+vspeed speed_d 0 pwl(0 0 200n {vddd})
 xdclk clk clk_d driver
 xdrange range_x8 range_d driver
 xdpd pd pd_d driver
@@ -35,18 +39,16 @@ xdspeed speed_fast speed_d driver
 xdut inp inn outp outn vcmi vcmo clk pd range_x8 speed_fast smp vdd vddd 0 channel
 xadc outp outn smp 0 sampler
 
-* start near the running state; these nodes see only capacitors in p2
-.ic v(xdut.xp)=1.6 v(xdut.xn)=1.6 v(xdut.bp)={vicm} v(xdut.bn)={vicm}
-.ic v(xdut.xota.vcmfb)=0.787 v(outp)=1.2 v(outn)=1.2 v(xdut.xcap.lat8)=0 v(xdut.xcap.lat8b)={vdd}
 
-.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
+
+.options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
 * run 16 warm-up and 64 recorded conversions
-tran 1n 40.4u 0 10n
+tran 1n 40.4u 0 10n uic
 rusage time
 wrdata thd.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 .endc

@@ -3,29 +3,30 @@ wake: output error 16 conversions after power-down ends, 2 MS/s
 .include benches/fixtures.spice
 .include spice/channel.spice
 
-* cold=1 powers up from a fully discharged state with pd asserted
+* Both runs power up from zero charge, without an operating point (uic). With cold=1 pd is
+* asserted through the power-up and released at 1.625 us; with cold=0 the channel simply runs.
 .param t=500n cold=0 release=1.625u lin=0.1125
 
 * supplies
-vdd vdd 0 pwl(0 {(1-cold)*vdd} 200n {vdd})
-vddd vddd 0 pwl(0 {(1-cold)*vddd} 200n {vddd})
+vdd vdd 0 pwl(0 0 200n {vdd})
+vddd vddd 0 pwl(0 0 200n {vddd})
 
 * references
-vcmi_level vcmi_level 0 pwl(0 {(1-cold)*1.6} 200n 1.6)
-vcmo_level vcmo_level 0 pwl(0 {(1-cold)*1.2} 200n 1.2)
+vcmi_level vcmi_level 0 pwl(0 0 200n 1.6)
+vcmo_level vcmo_level 0 pwl(0 0 200n 1.2)
 xrefi vcmi vcmi_level reference
 xrefo vcmo vcmo_level reference
 
 * shunt input at 0.9 FS of x8
 vvsig vsig 0 {lin}
-vvcm vcm 0 1.0
+vvcm vcm 0 pwl(0 0 200n 1.0)
 xshunt inp inn vsig vcm shunt
 
 * clock runs throughout, pd falls in mid-p2
 vclk clk_d 0 pulse(0 {vddd} {t/2-0.5n} 1n 1n {t/2-1n} {t})
-vrange range_d 0 pwl(0 {(1-cold)*vddd} 200n {vddd})
+vrange range_d 0 pwl(0 0 200n {vddd})
 vpd pd_d 0 pwl(0 0 200n {cold*vddd} {release-0.5n} {cold*vddd} {release+0.5n} 0)
-vspeed speed_d 0 pwl(0 {(1-cold)*vddd} 200n {vddd})
+vspeed speed_d 0 pwl(0 0 200n {vddd})
 xdclk clk clk_d driver
 xdrange range_x8 range_d driver
 xdpd pd pd_d driver
@@ -35,19 +36,16 @@ xdspeed speed_fast speed_d driver
 xdut inp inn outp outn vcmi vcmo clk pd range_x8 speed_fast smp vdd vddd 0 channel
 xadc outp outn smp 0 sampler
 
-* start near the running state; these nodes see only capacitors in p2. The cold run starts
-* from zero charge instead.
-.ic v(xdut.xp)={1.6*(1-cold)} v(xdut.xn)={1.6*(1-cold)} v(xdut.bp)={1-cold} v(xdut.bn)={1-cold}
-.ic v(xdut.xota.vcmfb)={0.787*(1-cold)} v(outp)={1.2*(1-cold)} v(outn)={1.2*(1-cold)} v(xdut.xcap.lat8)={vdd*(1-cold)} v(xdut.xcap.lat8b)=0
 
-.options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=200 chgtol=1e-18
+
+.options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn) v(pd)
 
 * run a channel that is already running, the reference
-tran 1n 4.4u 0 10n
+tran 1n 4.4u 0 10n uic
 rusage time
 wrdata wake_running.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 

@@ -37,7 +37,8 @@ class Conversion:
 def conversions(table, vddd, after=0.0):
     """Every complete conversion of a record whose sampling instant lies after `after`.
 
-    The clock's falling edge ends p1 and fixes the sample. The converter takes the output
+    The clock's falling edge ends p1 and fixes the sample; a record that starts inside p1
+    has no whole first sample, so falls before the first rising edge are skipped. The converter takes the output
     when smp falls at the end of the following p2; the output is read as smp passes 90% of
     its high level, before the converter's switch opens, so the converter's own charge
     injection is not counted.
@@ -46,7 +47,12 @@ def conversions(table, vddd, after=0.0):
     clock = signal(table, "v(clk)")
     strobe = signal(table, "v(smp)")
     level = vddd / 2.0
+    rises = crossings(time, clock, level, rising=True)
     falls = crossings(time, clock, level, rising=False)
+    if rises.size:
+        falls = falls[falls > rises[0]]
+    else:
+        falls = falls[:0]
     strobes = crossings(time, strobe, STROBE_LEVEL * strobe.max(), rising=False)
 
     vsig = signal(table, "v(vsig)")

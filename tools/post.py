@@ -31,7 +31,7 @@ def load(folder, name, vddd, warmup):
 
 def run_function(args):
     judged = require(load(args.dir, "function_fast.dat", args.vddd, args.warmup), 2, "fast")
-    judged += require(load(args.dir, "function_slow.dat", args.vddd, args.warmup + args.pre), 2, "slow")
+    judged += require(load(args.dir, "function_slow.dat", args.vddd, args.pre + args.slow_warmup), 2, "slow")
     for sample in judged:
         range_name = "x8" if sample.x8 else "x2"
         print(
@@ -60,8 +60,8 @@ def run_thd(args):
 
 def run_offset(args):
     figures = {}
-    for speed, suffix, pre in (("fast", "", 0), ("slow", "_slow", args.pre)):
-        samples = load(args.dir, f"offset_{speed}.dat", args.vddd, args.warmup + pre)
+    for speed, suffix, dropped in (("fast", "", args.warmup), ("slow", "_slow", args.pre + args.slow_warmup)):
+        samples = load(args.dir, f"offset_{speed}.dat", args.vddd, dropped)
         for range_name, x8 in (("x8", True), ("x2", False)):
             chosen = [sample for sample in samples if sample.x8 == x8]
             require(chosen, 2, f"offset {speed} {range_name}")
@@ -96,8 +96,9 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vddd", type=float, default=os.environ.get("SIGNOFF_VDDD"))
-    parser.add_argument("--warmup", type=int, default=4, help="conversions dropped at the start")
-    parser.add_argument("--pre", type=int, default=6, help="2 MS/s periods ahead of a 200 kS/s record")
+    parser.add_argument("--warmup", type=int, default=6, help="conversions dropped at the start of a 2 MS/s record")
+    parser.add_argument("--pre", type=int, default=8, help="2 MS/s periods ahead of a 200 kS/s record")
+    parser.add_argument("--slow-warmup", type=int, default=4, help="200 kS/s conversions dropped after them")
     parser.add_argument("--points", type=int, default=64)
     parser.add_argument("--cycles", type=int, default=29)
     parser.add_argument("--first", type=int, default=16)

@@ -6,13 +6,16 @@ stepping and the transient operating point all failed, and every node read NaN.
 
 Cause
 -----
-In the p2 state the summing nodes, the shorted Cs bottom plates, the CMFB control node and the
-range latch see only capacitors and open switches. The matrix is then close to singular, and
-any small change to the netlist decided whether Newton found a solution.
+The summing nodes, the shorted Cs bottom plates, the CMFB control node, the boot capacitors
+and the range latch see only capacitors and open switches in one phase or the other, so the
+matrix is close to singular. Initial conditions on those nodes made the operating point
+converge at the typical corner, but it still failed at ss_cold and ff_cold and in most
+mismatch samples, where the amplifier's offset meets the forced nodes.
 
 Fix
 ---
-The channel benches start those nodes with ``.ic`` near their running levels: xp and xn at
-vcmi, the bottom plates at the input common mode, vcmfb at its running level and the latch at
-the bench's first range. The operating point then converges by source stepping. The first
-conversions are dropped as warm-up in every transient bench.
+The channel benches take no operating point. Every run powers up from zero charge (uic): the
+supplies, references and inputs ramp in 200 ns, the bias starts, and the CMFB and boot
+capacitors charge in the first conversions. A cold start reaches its final output within
+0.03% FS by the seventh conversion at typical, so the benches drop six conversions as
+warm-up (sixteen for THD).

@@ -13,8 +13,9 @@ it, and with vcmi driven straight from an ideal source, the same runs completed.
 
 Fix
 ---
-``rshunt`` was removed, because the ``.ic`` lines alone now define the operating point. The
-channel benches use ``vntol=1e-5`` and ``abstol=1e-11``. Function, offset, wake and power run
-at ``reltol=1e-3`` with trapezoidal integration, settle and THD at ``reltol=1e-4`` with Gear.
-Every transient gives a maximum time step (10 ns at 2 MS/s, 50 ns at 200 kS/s), because the
-print step of 1 ns otherwise caps the step and made a 200 kS/s period cost about 30 s of CPU.
+``rshunt`` was removed. The channel benches use Gear integration at ``reltol=1e-3`` with
+``vntol=1e-5``, ``abstol=1e-11``, ``itl4=200`` and ``chgtol=1e-18``, which together passed
+where each alone did not. Every transient gives a maximum time step (10 ns at 2 MS/s, 20 ns
+at 200 kS/s), because the print step of 1 ns otherwise caps the step and made a 200 kS/s
+period cost about 30 s of CPU. A separate cause of the same message in the slow runs is
+described in the note on the slow-speed start.

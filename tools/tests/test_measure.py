@@ -36,7 +36,7 @@ def synthetic(levels, ranges, response, period=PERIOD, pd_release=None):
     count = len(levels)
     time = np.arange(0.0, count * period + 1e-9, 1e-9)
     phase = (time % period) / period
-    clock = np.where(phase < 0.5, VDDD, 0.0)
+    clock = np.where((phase < 0.5) & (time > 2e-9), VDDD, 0.0)
     index = np.clip(((time + 0.25 * period) // period).astype(int), 0, count - 1)
     vsig = np.asarray(levels, dtype=float)[index]
     range_x8 = np.where(np.asarray(ranges)[index], VDDD, 0.0)
@@ -101,6 +101,14 @@ def test_doubled_gain_and_swapped_sign_are_caught():
     assert function_error(doubled) == pytest.approx(100 * 0.8 / 2.0, rel=1e-6)
     inverted = conversions(synthetic(LEVELS, RANGES, lambda v, x8: -ideal(v, x8)), VDDD)
     assert function_error(inverted) == pytest.approx(100 * 1.6 / 2.0, rel=1e-6)
+
+
+def test_a_record_starting_inside_p1_skips_the_partial_sample():
+    table = synthetic(LEVELS, RANGES, ideal)
+    table["v(clk)"][:5] = VDDD
+    samples = conversions(table, VDDD)
+    assert len(samples) == len(LEVELS) - 1
+    assert samples[0].vin == pytest.approx(LEVELS[1])
 
 
 def test_range_is_taken_at_the_sampling_edge():
@@ -190,7 +198,8 @@ def test_tables_that_are_missing_or_garbled_fail(tmp_path):
 def test_post_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     write_table(tmp_path / "function_fast.dat", synthetic(LEVELS, RANGES, ideal))
     write_table(tmp_path / "function_slow.dat", synthetic(LEVELS[:4], RANGES[:4], lambda v, x8: ideal(v, x8) + 2e-3))
-    assert post.main(["function", "--dir", str(tmp_path), "--vddd", "1.2", "--warmup", "1", "--pre", "1"]) == 0
+    arguments = ["--dir", str(tmp_path), "--vddd", "1.2", "--warmup", "1", "--pre", "1", "--slow-warmup", "0"]
+    assert post.main(["function"] + arguments) == 0
     assert "error_pct_fs = 0.1\n" in capsys.readouterr().out
 
     (tmp_path / "function_slow.dat").write_text((CASES / "garbled.dat").read_text())
@@ -206,5 +215,5 @@ def test_post_wake_counts_samples_from_release(tmp_path, capsys):
     table = synthetic(list(range(count)), [True] * count, lambda k, x8: values[k], pd_release=2 * PERIOD - 10e-9)
     table["v(vsig)"] = np.full_like(table["time"], level)
     write_table(tmp_path / "wake.dat", table)
-    assert post.main(["wake", "--dir", str(tmp_path), "--vddd", "1.2"]) == 0
+    assert post.main(["wake", "--dir", str(tmp_path), "--vddd", "1.2", "--warmup", "4"]) == 0
     assert "error_pct_fs = 0.2\n" in capsys.readouterr().out
