@@ -3,7 +3,7 @@ offset: input-referred offset of one mismatch sample, zero input
 .include benches/fixtures.spice
 .include spice/channel.spice
 
-.param t=500n fast=1 pre=0 tpre={pre*4u} ktoggle=8
+.param t=500n fast=1 pre=0 tpre={pre*8u} ktoggle=8
 
 * Every run powers up from zero charge: the supplies, references and inputs ramp in 200 ns
 * and the transient starts without an operating point (uic), because the operating point of
@@ -26,9 +26,9 @@ xshunt inp inn vsig vcm shunt
 
 * clock and controls: x8 up to conversion ktoggle, then x2
 * Each run powers up with the fast bias. In the slow runs the bias falls to its slow setting
-* at 2.5 us while eight 2 MS/s periods still run, so that the CMFB reaches its slow-speed
+* at 2.5 us while sixteen 2 MS/s periods still run, so that the CMFB reaches its slow-speed
 * level in small steps before the first 200 kS/s period.
-vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 8)
+vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 16)
 vclk clk_d clk_pre pulse(0 {vddd} {tpre+t/2-0.5n} 1n 1n {t/2-1n} {t})
 vrange range_d 0 pwl(0 0 200n {vddd} {tpre+ktoggle*t+t/2-0.5n} {vddd} {tpre+ktoggle*t+t/2+0.5n} 0)
 vpd pd_d 0 0
@@ -61,7 +61,7 @@ alterparam fast=0
 alterparam pre=1
 alterparam ktoggle=6
 reset
-tran 1n 46.65u 0 20n uic
+tran 1n 50.65u 0 20n uic
 rusage time
 wrdata offset_slow.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 .endc

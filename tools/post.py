@@ -97,7 +97,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vddd", type=float, default=os.environ.get("SIGNOFF_VDDD"))
     parser.add_argument("--warmup", type=int, default=6, help="conversions dropped at the start of a 2 MS/s record")
-    parser.add_argument("--pre", type=int, default=8, help="2 MS/s periods ahead of a 200 kS/s record")
+    parser.add_argument("--pre", type=int, default=16, help="2 MS/s periods ahead of a 200 kS/s record")
     parser.add_argument("--slow-warmup", type=int, default=4, help="200 kS/s conversions dropped after them")
     parser.add_argument("--points", type=int, default=64)
     parser.add_argument("--cycles", type=int, default=29)

@@ -15,8 +15,9 @@ the failure in a test, which points at those resistors.
 
 Fix
 ---
-The slow runs power up with the fast bias, switch to the slow bias at 2.5 us, and run eight
+The slow runs power up with the fast bias, switch to the slow bias at 2.5 us, and run sixteen
 2 MS/s periods before the first 200 kS/s period. The CMFB then reaches its slow level in small
-steps. The measurement scripts drop those eight conversions and four slow ones.
+steps. The measurement scripts drop those sixteen conversions and four slow ones. Eight periods
+were tried first and still left one run failing at its second slow p1 at ff_cold.
 Note that the same excursion can happen in silicon after a change of speed, which is one
 reason why cs_ctrl must hold valid low for 16 periods after it.

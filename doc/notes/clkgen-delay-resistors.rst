@@ -1,0 +1,21 @@
+Clock generator delay resistors stop the channel transient
+==========================================================
+
+With the clock generator's delay elements built from rppd resistors, three of the eight
+function runs stopped with "timestep too small", at the power-up ramp or at a p1 edge, always
+reported on node vcmi. Which runs failed moved with any change of tolerance or time step.
+
+Cause
+-----
+The rppd model carries internal nodes with about 1e-12 S to ground (its thermal network) and
+reports its terminal voltage above its vmax while the delay nodes swing from rail to rail.
+Two failing runs completed when only these four resistors were replaced by ideal ones, and
+the kit MIM capacitors' 55 mOhm series resistors make the same circuit stiffer still.
+
+Fix
+---
+The four delay resistors are MOS devices held on (a 2 um PMOS with its gate at vss for the
+rising edge, a 0.35 um NMOS with its gate at vdd for the falling edge). In the block
+simulation the non-overlap is 2.1 ns at ff_cold and 4.7 ns at ss_hot, and the advanced
+copies lead by 0.86 to 2.4 ns. The lead at ff_cold is below the 1 ns that the plan asked for,
+so it is listed as open. The bias generator keeps its rppd, whose terminals stay near ground.
