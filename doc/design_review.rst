@@ -4,7 +4,8 @@ Design review
 The plan of the channel was reviewed against the specification before the circuits were drawn,
 and again later from the specification and the plan alone. Each row gives a failing case that
 was worked through with numbers, its severity, what was done about it and the test or run that
-now covers it. Rows R11 to R14 come from the second reading, which simulated nothing. Where a
+now covers it. Rows R11 to R14 come from the second reading, which simulated nothing. Row R15 was found
+while the benches were built. Where a
 part is not built yet, the rule is written into that part's description and the case is held in
 ``signoff/pending``.
 
@@ -117,3 +118,12 @@ part is not built yet, the rule is written into that part's description and the 
      - ota_loop breaks the common-mode and boost loops in the p1 state too (S2 and S5 closed,
        sampler open) and reports the worse margin of the two states.
      - ota_loop bench.
+   * - R15
+     - The 1 TOhm fixtures of R2 meet leakage of about 10 fA at 27 C and 1 pA at 125 C on the
+       summing nodes and vcmfb, so the operating point sits 10 mV to 1 V from vcmi and the 5 mV
+       check can never hold. A lower resistance would put the fixture's pole above 0.1 Hz.
+     - Serious
+     - Each fixture keeps 1 TOhm in series with its own DC source, which the deck moves after
+       each .op until the node sits at its level, as the p1 reset of the summing nodes and the
+       refresh of the CMFB charge do in operation. The checks themselves are unchanged.
+     - ota_loop and noise benches, which print the servoed source values and the checks.

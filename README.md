@@ -45,7 +45,51 @@ hands a settled 2 Vpp differential output to the chip's 10-bit converter. It run
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/caesura.toml` of this tree on
+2026-12-21, on the schematics with estimated wire loads (no layout yet). Corners are tt
+(3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C).
+A row marked open is listed with its reason in `signoff/pending`.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| Function, typical | at most 0.5 % FS | 0.038 % FS | tt, vicm 0.5 and 1.5 V | met |
+| Function, every corner | at most 0.5 % FS | 0.019 to 0.038 % FS in 7 of 8 runs | ss_cold at vicm 1.5 V stopped | open |
+| Settling, x8 | at most 0.05 % FS | 0.00023 % FS | worst at ss_hot | met |
+| Settling, x2 | at most 0.05 % FS | 0.00045 % FS | worst at ss_cold | met |
+| OTA DC gain | at least 90 dB | 138.4 to 143.3 dB (x8) | tt, ss_cold | open |
+| Differential phase margin | at least 60 deg | 89.6 to 91.5 deg (x8) | tt, ss_cold | open |
+| CMFB phase margin, p1 and p2 | at least 45 deg | 85.5 deg worst | tt, ss_hot, ff_cold | open |
+| Boost phase margin | at least 45 deg | 57.6 deg worst | tt, ss_hot, ff_cold | open |
+| Input-referred noise, x8 (estimate) | at most 120 uV | 81.0 uV (tt), 67.8 uV (ss_cold) | ss_hot, ff_cold missing | open |
+| THD, x2, 1.8 Vpp | at most -66 dBc | -84.9 dBc | tt, vicm 0.5 and 1.5 V | met |
+| Offset sigma, x8 / x2, 2 MS/s | at most 1.5 mV | 2.63 / 3.84 mV (26 of 30 samples) | tt | open |
+| Offset sigma, x8 / x2, 200 kS/s | at most 1.5 mV | 2.15 / 2.84 mV (26 of 30 samples) | tt | open |
+| Wake, 16 periods after pd | at most 0.1 % FS | 0.0006 and 0.0023 % FS | ff_cold, ss_hot; tt and ss_cold stopped | open |
+| Bias start-up | at most 2000 ns | 398 ns | worst at ss_hot | met |
+| Power, 2 MS/s | at most 6 mW | 1.29 mW | tt | met |
+| Power, 200 kS/s | at most 1 mW | 0.161 mW | tt | met |
+| Model agreement, SNDR, control logic | | not built | | open |
+
+The noise figure is an estimate: `.noise` of the amplifier in the p2 state, integrated from
+1 kHz to 1 GHz, plus the sampled kT/C of p1. ngspice has no periodic noise analysis.
+
+## Simulation time
+
+One ngspice thread runs each bench. The CPU times below are ngspice's own analysis times at
+the typical corner from the same run, with eight runs sharing the machine's eight cores.
+
+| Bench | What one run simulates | CPU time |
+|---|---|---|
+| function | 20 conversions at 2 MS/s, then 16 conditioning and 6 conversions at 200 kS/s | 310 s |
+| settle | four records of 8 conversions, two with a tenfold amplify phase | 140 s |
+| thd | 80 conversions at 2 MS/s | 546 s |
+| offset (one mismatch sample) | 10 conversions at 2 MS/s, then 16 conditioning and 8 at 200 kS/s | 249 s |
+| wake | a running reference and a wake from zero charge, 24 conversions | 160 s (ff_cold) |
+| power | 10 periods at 2 MS/s, then 16 conditioning and 6 at 200 kS/s | 173 s |
+| ota_loop, noise, bias_start | operating points, .ac and .noise, four short transients | under 6 min, 1 min, 1 min (wall) |
+
+A 2 MS/s conversion of the whole channel costs about 7 s of CPU and a 200 kS/s conversion
+about 4 to 8 s, taken from the two records of the same run. The spec check of the whole run took 29 minutes of wall time on eight cores.
 
 ## Running it
 
