@@ -42,7 +42,8 @@ part is not built yet, the rule is written into that part's description and the 
      - Serious
      - NMOS sources at gm/Id of 7 to 10 /V, their drains held near 0.45 V, the pair's drains
        near 1.95 V, every stacked device at least 0.1 V above its saturation voltage.
-     - ota_loop at every corner, which prints each device's saturation margin.
+     - ota_loop, which prints each device's saturation margin (so far only from operating points
+       that miss their check, so the margin is listed open).
    * - R4
      - A planted fault of p1 in place of p1p on S2 moves no row, because S2 still opens first.
      - Serious
@@ -83,7 +84,7 @@ part is not built yet, the rule is written into that part's description and the 
      - If both edges of p1p lead p1, p1p can overlap p2 by up to 1 ns.
      - Minor
      - Only the falling edges of p1p and p2p lead.
-     - clkgen, whose edges are checked in its block simulation.
+     - clkgen's block simulation at ss_hot and ff_cold (a scratch deck, not a committed bench).
    * - R11
      - A wake bench that compares samples 16 to 20 with samples 28 to 32 of the same run passes
        an amplifier that never leaves a wrong stable state after power-down, because both groups
