@@ -17,7 +17,7 @@ Fix
 The four delay resistors are MOS devices held on (a 2 um PMOS with its gate at vss for the
 rising edge, a 0.35 um NMOS with its gate at vdd for the falling edge). In the block
 simulation the non-overlap is 2.1 ns at ff_cold and 4.7 ns at ss_hot, and the advanced
-copies lead by 0.86 to 2.4 ns. The lead at ff_cold is below the 1 ns that the plan asked for,
+copies lead by 0.86 to 2.4 ns. At ff_cold that is below the 1 ns that the plan asked for,
 so it is listed as open. The block simulation at typical did not converge its operating point
 and was not repeated, while the channel benches at typical run this clock generator. The bias
 generator keeps its rppd, whose terminals stay near ground.
