@@ -89,7 +89,9 @@ the typical corner from the same run, with eight runs sharing the machine's eigh
 | ota_loop, noise, bias_start | operating points, .ac and .noise, four short transients | under 6 min, 1 min, 1 min (wall) |
 
 A 2 MS/s conversion of the whole channel costs about 7 s of CPU and a 200 kS/s conversion
-about 4 to 8 s, taken from the two records of the same run. The spec check of the whole run took 29 minutes of wall time on eight cores.
+about 4 to 8 s, taken from the two records of the same run. The spec check of the whole run
+took 29 minutes of wall time on eight cores, and a whole `.ci/run` in a fresh clone took
+about 30 minutes.
 
 ## Running it
 
