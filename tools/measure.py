@@ -1,4 +1,4 @@
-"""Channel measurements on held converter samples."""
+"""Channel measurements at the converter's sampling instants."""
 
 from dataclasses import dataclass
 
@@ -37,11 +37,11 @@ class Conversion:
 def conversions(table, vddd, after=0.0):
     """Every complete conversion of a record whose sampling instant lies after `after`.
 
-    The clock's falling edge ends p1 and fixes the sample; a record that starts inside p1
-    has no whole first sample, so falls before the first rising edge are skipped. The converter takes the output
-    when smp falls at the end of the following p2; the output is read as smp passes 90% of
-    its high level, before the converter's switch opens, so the converter's own charge
-    injection is not counted.
+    The clock's falling edge ends p1 and fixes the sample. A record that starts inside p1
+    has no whole first sample, so falls before the first rising edge are skipped. The
+    converter takes the output when smp falls at the end of the following p2. The output is
+    read as smp passes 90% of its high level, before the converter's switch opens, so the
+    converter's own charge injection is not counted.
     """
     time = signal(table, "time")
     clock = signal(table, "v(clk)")
