@@ -29,9 +29,14 @@ def load(folder, name, vddd, warmup):
     return samples[warmup:]
 
 
+def slow_dropped(args):
+    """Conversions dropped at the start of a 200 kS/s record: conditioning, then warm-up."""
+    return args.pre + args.slow_warmup
+
+
 def run_function(args):
     judged = require(load(args.dir, "function_fast.dat", args.vddd, args.warmup), 2, "fast")
-    judged += require(load(args.dir, "function_slow.dat", args.vddd, args.pre + args.slow_warmup), 2, "slow")
+    judged += require(load(args.dir, "function_slow.dat", args.vddd, slow_dropped(args)), 2, "slow")
     for sample in judged:
         range_name = "x8" if sample.x8 else "x2"
         print(
@@ -60,7 +65,7 @@ def run_thd(args):
 
 def run_offset(args):
     figures = {}
-    for speed, suffix, dropped in (("fast", "", args.warmup), ("slow", "_slow", args.pre + args.slow_warmup)):
+    for speed, suffix, dropped in (("fast", "", args.warmup), ("slow", "_slow", slow_dropped(args))):
         samples = load(args.dir, f"offset_{speed}.dat", args.vddd, dropped)
         for range_name, x8 in (("x8", True), ("x2", False)):
             chosen = [sample for sample in samples if sample.x8 == x8]
