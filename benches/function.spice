@@ -54,8 +54,6 @@ xdspeed speed_fast speed_d driver
 xdut inp inn outp outn vcmi vcmo clk pd range_x8 speed_fast smp vdd vddd 0 channel
 xadc outp outn smp 0 sampler
 
-
-
 .options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
 set wr_singlescale
@@ -67,7 +65,7 @@ tran 1n 10.4u 0 10n uic
 rusage time
 wrdata function_fast.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
-* run 200 kS/s: 4 warm-up conversions, then x8 at two levels
+* run 200 kS/s: 16 conditioning periods at 2 MS/s, 4 warm-up conversions, then x8 at two levels
 alterparam t=5u
 alterparam fast=0
 alterparam pre=1
