@@ -17,5 +17,8 @@ Fix
 ``vntol=1e-5``, ``abstol=1e-11``, ``itl4=200`` and ``chgtol=1e-18``, which together passed
 where each alone did not. Every transient gives a maximum time step (10 ns at 2 MS/s, 20 ns
 at 200 kS/s), because the print step of 1 ns otherwise caps the step and made a 200 kS/s
-period cost about 30 s of CPU. A separate cause of the same message in the slow runs is
-described in the note on the slow-speed start.
+period cost about 30 s of CPU. The reference fixtures for vcmi and vcmo went from 100 ohm to 10 ohm
+with the same 50 pF, after the 100 ohm version stopped in the power-up ramp at ff_cold and
+the 10 ohm one did not. Separate causes of the same message are described in the notes on
+the slow-speed start and on the clock generator's delay resistors. About one run in ten
+still stops this way, and those rows are listed as open.
