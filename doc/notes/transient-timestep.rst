@@ -13,9 +13,9 @@ it, and with vcmi driven straight from an ideal source, the same runs completed.
 
 Fix
 ---
-``rshunt`` was removed. The channel benches use Gear integration at ``reltol=1e-3`` with
-``vntol=1e-5``, ``abstol=1e-11``, ``itl4=200`` and ``chgtol=1e-18``, which together passed
-where each alone did not. Every transient gives a maximum time step (10 ns at 2 MS/s, 20 ns
+``rshunt`` was removed. Once the transients started without an operating point, the channel
+benches moved to Gear integration at ``reltol=1e-4`` with ``vntol=1e-5``, ``abstol=1e-11``
+and ``itl4=200``, which passed the failing cases that looser settings did not. Every transient gives a maximum time step (10 ns at 2 MS/s, 20 ns
 at 200 kS/s), because the print step of 1 ns otherwise caps the step and made a 200 kS/s
 period cost about 30 s of CPU. The reference fixtures for vcmi and vcmo went from 100 ohm to 10 ohm
 with the same 50 pF, after the 100 ohm version stopped in the power-up ramp at ff_cold and
