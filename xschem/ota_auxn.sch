@@ -168,14 +168,6 @@ C {lab_pin.sym} 820 810 0 1 {name=l106 lab=vpcp}
 C {lab_pin.sym} 820 780 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 780 780 0 0 {name=l108 lab=vpcp}
 T {fold cascode bias, vdd - 1.5 V} 740 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 780 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 750 0 1 {name=l109 lab=gpp}
-C {lab_pin.sym} 1200 810 0 1 {name=l110 lab=vss}
-T {gate wiring} 1140 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 780 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 750 0 1 {name=l111 lab=gpn}
-C {lab_pin.sym} 1600 810 0 1 {name=l112 lab=vss}
-T {gate wiring} 1540 840 0 0 0.2 0.2 {}
 T {Power-down parking} 0 1220 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1340 0 0 {name=MZP3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1310 0 1 {name=l113 lab=vdd}

@@ -144,14 +144,6 @@ C {lab_pin.sym} 2420 550 0 1 {name=l90 lab=vpcn}
 C {lab_pin.sym} 2420 520 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2380 520 0 0 {name=l92 lab=vpcn}
 T {top cascode bias, vdd - 1.2 V} 2340 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 520 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2800 490 0 1 {name=l93 lab=gnp}
-C {lab_pin.sym} 2800 550 0 1 {name=l94 lab=vss}
-T {gate wiring} 2740 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 750 0 1 {name=l95 lab=gnn}
-C {lab_pin.sym} 0 810 0 1 {name=l96 lab=vss}
-T {gate wiring} -60 840 0 0 0.2 0.2 {}
 T {Power-down parking} 0 1220 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1340 0 0 {name=MZP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1310 0 1 {name=l97 lab=vdd}

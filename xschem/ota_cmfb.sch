@@ -100,10 +100,6 @@ C {lab_pin.sym} 20 550 0 1 {name=l58 lab=ibcm}
 C {lab_pin.sym} 20 520 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l60 lab=ibcm}
 T {mirror unit} -60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 520 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 490 0 1 {name=l61 lab=vcmfb}
-C {lab_pin.sym} 400 550 0 1 {name=l62 lab=vss}
-T {CMFB node wiring} 340 580 0 0 0.2 0.2 {}
 T {Power-down parking} 0 960 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1080 0 0 {name=MZP4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l63 lab=vdd}

@@ -66,30 +66,6 @@ C {lab_pin.sym} 420 290 0 1 {name=l38 lab=ibmain}
 C {lab_pin.sym} 420 260 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 380 260 0 0 {name=l40 lab=ibmain}
 T {tail mirror unit, 1 uA/sq} 340 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 260 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 230 0 1 {name=l41 lab=outp}
-C {lab_pin.sym} 800 290 0 1 {name=l42 lab=vss}
-T {output wiring} 740 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 260 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1200 230 0 1 {name=l43 lab=outn}
-C {lab_pin.sym} 1200 290 0 1 {name=l44 lab=vss}
-T {output wiring} 1140 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 260 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 230 0 1 {name=l45 lab=xp}
-C {lab_pin.sym} 1600 290 0 1 {name=l46 lab=vss}
-T {cascode node wiring} 1540 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 260 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 230 0 1 {name=l47 lab=xn}
-C {lab_pin.sym} 2000 290 0 1 {name=l48 lab=vss}
-T {cascode node wiring} 1940 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 260 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 230 0 1 {name=l49 lab=yp}
-C {lab_pin.sym} 2400 290 0 1 {name=l50 lab=vss}
-T {cascode node wiring} 2340 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 260 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2800 230 0 1 {name=l51 lab=yn}
-C {lab_pin.sym} 2800 290 0 1 {name=l52 lab=vss}
-T {cascode node wiring} 2740 320 0 0 0.2 0.2 {}
 T {Power-down parking} 0 700 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 820 0 0 {name=MI1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 790 0 1 {name=l53 lab=vdd}
