@@ -11,15 +11,8 @@ function: channel output against Cs/Cf times the input
 * and the transient starts without an operating point (uic), because the operating point of
 * the switched-capacitor nodes is not defined.
 
-* supplies
-vdd vdd 0 pwl(0 0 200n {vdd})
-vddd vddd 0 pwl(0 0 200n {vddd})
-
-* references
-vcmi_level vcmi_level 0 pwl(0 0 200n 1.6)
-vcmo_level vcmo_level 0 pwl(0 0 200n 1.2)
-xrefi vcmi vcmi_level reference
-xrefo vcmo vcmo_level reference
+* supplies and references
+.include benches/powerup.spice
 
 * shunt input, one level per conversion, changed in mid-p2
 vvsig vsig 0 pwl(0 {l0} {tpre+1*t+t/4-0.5n} {l0} {tpre+1*t+t/4+0.5n} {l1} {tpre+2*t+t/4-0.5n} {l1} {tpre+2*t+t/4+0.5n} {l2}

@@ -9,15 +9,8 @@ power: supply power of both rails at 2 MS/s and 200 kS/s
 * and the transient starts without an operating point (uic), because the operating point of
 * the switched-capacitor nodes is not defined.
 
-* supplies
-vdd vdd 0 pwl(0 0 200n {vdd})
-vddd vddd 0 pwl(0 0 200n {vddd})
-
-* references
-vcmi_level vcmi_level 0 pwl(0 0 200n 1.6)
-vcmo_level vcmo_level 0 pwl(0 0 200n 1.2)
-xrefi vcmi vcmi_level reference
-xrefo vcmo vcmo_level reference
+* supplies and references
+.include benches/powerup.spice
 
 * shunt input at half scale of x8
 vvsig vsig 0 0.0625

@@ -10,15 +10,8 @@ settle: settling at 2 MS/s against a tenfold amplify phase
 * and the transient starts without an operating point (uic), because the operating point of
 * the switched-capacitor nodes is not defined.
 
-* supplies
-vdd vdd 0 pwl(0 0 200n {vdd})
-vddd vddd 0 pwl(0 0 200n {vddd})
-
-* references
-vcmi_level vcmi_level 0 pwl(0 0 200n 1.6)
-vcmo_level vcmo_level 0 pwl(0 0 200n 1.2)
-xrefi vcmi vcmi_level reference
-xrefo vcmo vcmo_level reference
+* supplies and references
+.include benches/powerup.spice
 
 * shunt input: seven conversions at -0.95 FS, then the step to +0.95 FS
 vvsig vsig 0 pwl(0 {-lstep} {7*t+t/4-0.5n} {-lstep} {7*t+t/4+0.5n} {lstep})

@@ -10,15 +10,8 @@ thd: x2, 1.8 Vpp differential output near fs/2
 * and the transient starts without an operating point (uic), because the operating point of
 * the switched-capacitor nodes is not defined.
 
-* supplies
-vdd vdd 0 pwl(0 0 200n {vdd})
-vddd vddd 0 pwl(0 0 200n {vddd})
-
-* references
-vcmi_level vcmi_level 0 pwl(0 0 200n 1.6)
-vcmo_level vcmo_level 0 pwl(0 0 200n 1.2)
-xrefi vcmi vcmi_level reference
-xrefo vcmo vcmo_level reference
+* supplies and references
+.include benches/powerup.spice
 
 * shunt input, 0.9 Vpp differential
 vvsig vsig 0 sin(0 0.45 {fin})

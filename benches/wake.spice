@@ -7,15 +7,8 @@ wake: output error 16 conversions after power-down ends, 2 MS/s
 * asserted through the power-up and released at 1.625 us; with cold=0 the channel simply runs.
 .param t=500n cold=0 release=1.625u lin=0.1125
 
-* supplies
-vdd vdd 0 pwl(0 0 200n {vdd})
-vddd vddd 0 pwl(0 0 200n {vddd})
-
-* references
-vcmi_level vcmi_level 0 pwl(0 0 200n 1.6)
-vcmo_level vcmo_level 0 pwl(0 0 200n 1.2)
-xrefi vcmi vcmi_level reference
-xrefo vcmo vcmo_level reference
+* supplies and references
+.include benches/powerup.spice
 
 * shunt input at 0.9 FS of x8
 vvsig vsig 0 {lin}

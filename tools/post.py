@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (  # noqa: E402
@@ -17,9 +19,10 @@ from measure import (  # noqa: E402
     thd_dbc,
     wake_error,
 )
-from waveform import WaveError, crossings, read_table, signal  # noqa: E402
+from waveform import WaveError, crossings, read_table, signal, value_at  # noqa: E402
 
 FUNCTION_LIMIT_PCT_FS = 0.5
+SLOW_SPACING_S = 2.5e-6
 
 
 def load(folder, name, vddd, warmup):
@@ -64,14 +67,33 @@ def run_thd(args):
 
 
 def run_offset(args):
+    table = read_table(Path(args.dir) / "offset.dat")
+    samples = conversions(table, args.vddd)
+    fast, slow = by_speed(table, samples, args.vddd)
+    print(f"# offset.dat: {len(fast)} conversions at 2 MS/s, {len(slow)} at 200 kS/s")
     figures = {}
-    for speed, suffix, dropped in (("fast", "", args.warmup), ("slow", "_slow", slow_dropped(args))):
-        samples = load(args.dir, f"offset_{speed}.dat", args.vddd, dropped)
+    for suffix, chosen, dropped in (("", fast, args.warmup), ("_slow", slow, args.slow_warmup)):
         for range_name, x8 in (("x8", True), ("x2", False)):
-            chosen = [sample for sample in samples if sample.x8 == x8]
-            require(chosen, 2, f"offset {speed} {range_name}")
-            figures[f"offset_{range_name}{suffix}_mv"] = offset_mv(chosen)
+            judged = [sample for sample in chosen[dropped:] if sample.x8 == x8]
+            require(judged, 2, f"offset{suffix} {range_name}")
+            figures[f"offset_{range_name}{suffix}_mv"] = offset_mv(judged)
     return figures
+
+
+def by_speed(table, samples, vddd):
+    """Conversions taken with the fast bias, and those of the 200 kS/s clock with the slow bias.
+
+    Conversions at the 2 MS/s clock with the slow bias condition the CMFB and belong to neither.
+    """
+    time = signal(table, "time")
+    speed = signal(table, "v(speed_fast)")
+    fast, slow = [], []
+    for previous, sample in zip([None] + samples[:-1], samples):
+        if value_at(time, speed, sample.sample_time) > vddd / 2.0:
+            fast.append(sample)
+        elif previous is not None and sample.sample_time - previous.sample_time > SLOW_SPACING_S:
+            slow.append(sample)
+    return fast, slow
 
 
 def run_wake(args):
@@ -80,11 +102,24 @@ def run_wake(args):
     released = crossings(signal(table, "time"), signal(table, "v(pd)"), args.vddd / 2.0, rising=False)
     if released.size != 1:
         raise WaveError(f"power-down falls {released.size} times, once expected")
-    woken = require(conversions(table, args.vddd, after=float(released[0])), args.last, "wake")
+    release = float(released[0])
+    woken = require(conversions(table, args.vddd, after=release), args.last, "wake")
+    first = read_within(woken, release, args.periods)
     for number, sample in enumerate(woken, start=1):
-        print(f"# sample {number:2d}: {sample.vout:+.5f} V")
-    error = wake_error(woken, reference, args.first, args.last, FUNCTION_LIMIT_PCT_FS)
+        mark = " judged" if first <= number <= args.last else ""
+        print(f"# sample {number:2d}: read {sample.read_time - release:.3e} s after release, {sample.vout:+.5f} V{mark}")
+    error = wake_error(woken, reference, first, args.last, FUNCTION_LIMIT_PCT_FS)
     return {"error_pct_fs": error}
+
+
+def read_within(samples, release, periods):
+    """Number of the last conversion that the converter reads within `periods` clock periods of release."""
+    period = float(np.median(np.diff([sample.sample_time for sample in samples])))
+    deadline = release + periods * period
+    within = [number for number, sample in enumerate(samples, start=1) if sample.read_time <= deadline]
+    if not within:
+        raise WaveError(f"no conversion is read within {periods} periods of release")
+    return within[-1]
 
 
 BENCHES = {
@@ -106,7 +141,7 @@ def main(argv=None):
     parser.add_argument("--slow-warmup", type=int, default=4, help="200 kS/s conversions dropped after them")
     parser.add_argument("--points", type=int, default=64)
     parser.add_argument("--cycles", type=int, default=29)
-    parser.add_argument("--first", type=int, default=16)
+    parser.add_argument("--periods", type=int, default=16, help="periods after release within which the output must settle")
     parser.add_argument("--last", type=int, default=20)
     args = parser.parse_args(argv)
     if args.vddd is None:

@@ -206,14 +206,71 @@ def test_post_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     assert post.main(["function", "--dir", str(tmp_path), "--vddd", "1.2"]) == 1
 
 
-def test_post_wake_counts_samples_from_release(tmp_path, capsys):
+def wake_record(tmp_path, late):
+    """A wake record released 10 ns before period 2, with extra error on the given samples."""
     level = 0.9 * 0.125
     write_table(tmp_path / "wake_running.dat", synthetic([level] * 8, [True] * 8, ideal))
     count = 26
     values = [0.0, 0.0] + [ideal(level, True)] * (count - 2)
-    values[2 + 15] += 4e-3
+    for number, error in late.items():
+        values[1 + number] += error
     table = synthetic(list(range(count)), [True] * count, lambda k, x8: values[k], pd_release=2 * PERIOD - 10e-9)
     table["v(vsig)"] = np.full_like(table["time"], level)
     write_table(tmp_path / "wake.dat", table)
-    assert post.main(["wake", "--dir", str(tmp_path), "--vddd", "1.2", "--warmup", "4"]) == 0
+    return ["wake", "--dir", str(tmp_path), "--vddd", "1.2", "--warmup", "4"]
+
+
+def test_post_wake_counts_samples_from_release(tmp_path, capsys):
+    assert post.main(wake_record(tmp_path, {16: 4e-3})) == 0
     assert "error_pct_fs = 0.2\n" in capsys.readouterr().out
+
+
+def test_post_wake_judges_the_last_sample_read_within_16_periods(tmp_path, capsys):
+    # Sample 15 is read 15.02 periods after release and sample 16 at 16.02, so 15 is judged.
+    assert post.main(wake_record(tmp_path, {14: 8e-3, 15: 2e-3})) == 0
+    assert "error_pct_fs = 0.1\n" in capsys.readouterr().out
+    assert post.main(wake_record(tmp_path, {14: 2e-3, 15: 8e-3})) == 0
+    assert "error_pct_fs = 0.4\n" in capsys.readouterr().out
+
+
+def speed_record(fast_offset, conditioning_offset, slow_offsets):
+    """Zero-input record: ten 2 MS/s conversions, six with the slow bias, then 200 kS/s ones."""
+
+    def held(offset):
+        return lambda vin, x8: ideal(vin + offset(x8), x8)
+
+    fast = synthetic([0.0] * 10, [True] * 8 + [False] * 2, held(lambda x8: fast_offset))
+    conditioning = synthetic([0.0] * 6, [True] * 6, held(lambda x8: conditioning_offset))
+    slow_ranges = [True] * 6 + [False] * 2
+    slow = synthetic([0.0] * 8, slow_ranges, held(lambda x8: slow_offsets[x8]), period=10 * PERIOD)
+    parts = [(fast, VDDD), (conditioning, 0.0), (slow, 0.0)]
+    table, start = {}, 0.0
+    for number, (part, speed) in enumerate(parts):
+        # end every part but the last in p2, so that no clock edge appears at a joint
+        if number < len(parts) - 1:
+            whole = part["time"] < part["time"][-1]
+            part = {name: values[whole] for name, values in part.items()}
+        part["time"] = part["time"] + start
+        part["v(speed_fast)"] = np.full_like(part["time"], speed)
+        start = part["time"][-1] + 1e-9
+        for name, values in part.items():
+            table[name] = np.concatenate([table.get(name, np.empty(0)), values])
+    return table
+
+
+def test_post_offset_splits_the_record_by_speed(tmp_path, capsys):
+    write_table(tmp_path / "offset.dat", speed_record(1e-3, 50e-3, {True: -2e-3, False: 3e-3}))
+    assert post.main(["offset", "--dir", str(tmp_path), "--vddd", "1.2", "--warmup", "6", "--slow-warmup", "4"]) == 0
+    printed = capsys.readouterr().out
+    assert "# offset.dat: 10 conversions at 2 MS/s, 8 at 200 kS/s" in printed
+    assert "offset_x8_mv = 1\n" in printed
+    assert "offset_x2_mv = 1\n" in printed
+    assert "offset_x8_slow_mv = -2\n" in printed
+    assert "offset_x2_slow_mv = 3\n" in printed
+
+
+def test_post_offset_fails_without_slow_conversions(tmp_path):
+    table = speed_record(1e-3, 50e-3, {True: -2e-3, False: 3e-3})
+    cut = table["time"] < 16 * PERIOD
+    write_table(tmp_path / "offset.dat", {name: values[cut] for name, values in table.items()})
+    assert post.main(["offset", "--dir", str(tmp_path), "--vddd", "1.2"]) == 1
