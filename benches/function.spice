@@ -58,12 +58,14 @@ tran 1n 10.4u 0 10n uic
 rusage time
 wrdata function_fast.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
-* run 200 kS/s: 16 conditioning periods at 2 MS/s, 4 warm-up conversions, then x8 at two levels
+* run 200 kS/s: 16 conditioning periods at 2 MS/s, 1 warm-up conversion, then x8 at two levels
+* The 200 kS/s conversions agree within microvolts from the first one after conditioning.
 alterparam t=5u
 alterparam fast=0
 alterparam pre=1
+alterparam l2=-0.075
 reset
-tran 1n 40.65u 0 20n uic
+tran 1n 25.65u 0 20n uic
 rusage time
 wrdata function_slow.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 .endc
