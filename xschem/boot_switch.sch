@@ -17,36 +17,42 @@ C {lab_pin.sym} 20 -330 0 1 {name=l7 lab=in}
 C {lab_pin.sym} -20 -300 0 0 {name=l8 lab=gate}
 C {lab_pin.sym} 20 -270 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 20 -300 0 1 {name=l10 lab=vss}
-T {Ron about 200 ohm at in + vdd on the gate} 60 -310 0 0 0.2 0.2 {}
+T {Ron under 0.5 kOhm with vdd - Vth of boot} 60 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=Mbot l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l11 lab=in}
 C {lab_pin.sym} -20 -150 0 0 {name=l12 lab=gate}
 C {lab_pin.sym} 20 -120 0 1 {name=l13 lab=bot}
 C {lab_pin.sym} 20 -150 0 1 {name=l14 lab=vss}
 T {ties boot cap to in while on} 60 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -450 0 0 {name=Mbotck l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -450 0 0 {name=Mbotck l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -480 0 1 {name=l15 lab=in}
 C {lab_pin.sym} -20 -450 0 0 {name=l16 lab=ck}
 C {lab_pin.sym} 20 -420 0 1 {name=l17 lab=bot}
 C {lab_pin.sym} 20 -450 0 1 {name=l18 lab=vss}
-T {lifts bot with the gate, limits its undershoot to 0.2 V} 60 -460 0 0 0.2 0.2 {}
+T {holds bot at in from the ck edge, so bot and ctl stay above vss} 60 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=Cboot model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 1 {name=l19 lab=top}
 C {lab_pin.sym} 400 -270 0 1 {name=l20 lab=bot}
-T {0.6 pF, 13x the gate node load, Vgs within 7% of vdd} 430 -310 0 0 0.2 0.2 {}
+T {0.6 pF, 13x the gate node load, Vgs within 7% of the boot level} 430 -310 0 0 0.2 0.2 {}
 T {precharge while ck is low} -100 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 20 0 0 {name=Mtop l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -10 0 1 {name=l21 lab=top}
 C {lab_pin.sym} -20 20 0 0 {name=l22 lab=gate}
-C {lab_pin.sym} 20 50 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 20 50 0 1 {name=l23 lab=pre}
 C {lab_pin.sym} 20 20 0 1 {name=l24 lab=top}
-T {well on top, off when gate is boosted} 60 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 170 0 0 {name=Mprebot l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {well on top, off when gate is boosted, charges top to pre} 60 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 170 0 0 {name=Mprebot l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 140 0 1 {name=l25 lab=bot}
 C {lab_pin.sym} -20 170 0 0 {name=l26 lab=ckb}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 170 0 1 {name=l28 lab=vss}
-T {kept weak so the gate falls first} 60 160 0 0 0.2 0.2 {}
+T {bot falls with the gate, so top never sits a full boot level above it} 60 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=Mdio l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} -20 320 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 20 350 0 1 {name=l62 lab=pre}
+C {lab_pin.sym} 20 320 0 1 {name=l63 lab=vss}
+T {boots from vdd - Vth, so no pair exceeds vdd at 3.6 V} 60 310 0 0 0.2 0.2 {}
 T {gate charge from boot capacitor} 400 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 20 0 0 {name=Mlift l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -10 0 1 {name=l29 lab=top}

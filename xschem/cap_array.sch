@@ -206,13 +206,13 @@ C {lab_pin.sym} 770 120 0 1 {name=l129 lab=bn}
 C {lab_pin.sym} 770 90 0 1 {name=l130 lab=vdd}
 T {takes over above 1.5 V} 810 80 0 0 0.2 0.2 {}
 T {output short S5} 2650 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2750 -560 0 0 {name=Ms5n l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2750 -560 0 0 {name=Ms5n l=0.45u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2770 -590 0 1 {name=l131 lab=outp}
 C {lab_pin.sym} 2730 -560 0 0 {name=l132 lab=p1}
 C {lab_pin.sym} 2770 -530 0 1 {name=l133 lab=outn}
 C {lab_pin.sym} 2770 -560 0 1 {name=l134 lab=vss}
-T {outputs near vcmo} 2810 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2750 -410 0 0 {name=Ms5p l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {with Ms5p 95 ohm at tt, gm R 0.14} 2810 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2750 -410 0 0 {name=Ms5p l=0.4u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2770 -440 0 1 {name=l135 lab=outp}
 C {lab_pin.sym} 2730 -410 0 0 {name=l136 lab=p1b}
 C {lab_pin.sym} 2770 -380 0 1 {name=l137 lab=outn}

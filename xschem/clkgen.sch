@@ -227,14 +227,10 @@ C {lab_pin.sym} 2660 -230 0 0 {name=l165 sig_type=std_logic lab=na1}
 C {lab_pin.sym} 2660 -170 0 0 {name=l166 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 -200 0 1 {name=l167 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2660 -200 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2620 0 0 0 {name=MRU1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2600 0 0 1 {name=lgRU1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2640 0 0 0 {name=lbRU1 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 2640 0 0 0 {name=RU1 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2640 -30 0 0 {name=l169 sig_type=std_logic lab=ua1}
 C {lab_pin.sym} 2640 30 0 0 {name=l170 sig_type=std_logic lab=dr1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2620 200 0 0 {name=MRN1 l=0.45u w=0.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2600 200 0 1 {name=lgRN1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2640 200 0 0 {name=lbRN1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2640 200 0 0 {name=RN1 w=0.5u l=28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2640 170 0 0 {name=l171 sig_type=std_logic lab=na1}
 C {lab_pin.sym} 2640 230 0 0 {name=l172 sig_type=std_logic lab=dr1}
 C {sg13g2_pr/cap_cmim.sym} 2640 400 0 0 {name=CD1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
@@ -260,14 +256,10 @@ C {lab_pin.sym} 2980 -430 0 0 {name=l187 sig_type=std_logic lab=na2}
 C {lab_pin.sym} 2980 -370 0 0 {name=l188 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2940 -400 0 1 {name=l189 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2980 -400 0 0 {name=l190 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2940 -200 0 0 {name=MRU2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 -200 0 1 {name=lgRU2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2960 -200 0 0 {name=lbRU2 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 2960 -200 0 0 {name=RU2 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2960 -230 0 0 {name=l191 sig_type=std_logic lab=ua2}
 C {lab_pin.sym} 2960 -170 0 0 {name=l192 sig_type=std_logic lab=dr2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2940 0 0 0 {name=MRN2 l=0.45u w=0.35u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 0 0 1 {name=lgRN2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2960 0 0 0 {name=lbRN2 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2960 0 0 0 {name=RN2 w=0.5u l=28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2960 -30 0 0 {name=l193 sig_type=std_logic lab=na2}
 C {lab_pin.sym} 2960 30 0 0 {name=l194 sig_type=std_logic lab=dr2}
 C {sg13g2_pr/cap_cmim.sym} 2960 200 0 0 {name=CD2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
@@ -599,15 +591,15 @@ T {stack ties, no current path} 2380 840 0 0 0.2 0.2 {}
 T {minimum, carries no current} 2380 1040 0 0 0.2 0.2 {}
 T {wide, so the series device sets the delay} 2700 -360 0 0 0.2 0.2 {}
 T {wide, so the series device sets the delay} 2700 -160 0 0 0.2 0.2 {}
-T {2 um, advanced copy leads by 0.9 to 2.4 ns} 2700 40 0 0 0.2 0.2 {}
-T {0.35 um, non-overlap 2.1 to 4.7 ns} 2700 240 0 0 0.2 0.2 {}
+T {rppd 10 kOhm, advanced copy leads by 1.3 to 2.5 ns} 2700 40 0 0 0.2 0.2 {}
+T {rppd 14 kOhm, non-overlap 2.4 to 4.0 ns} 2700 240 0 0 0.2 0.2 {}
 T {about 150 fF, swamps the device parasitics} 2700 440 0 0 0.2 0.2 {}
 T {squares the RC edge} 2700 640 0 0 0.2 0.2 {}
 T {half the PMOS width, even edges} 2700 840 0 0 0.2 0.2 {}
 T {wide, so the series device sets the delay} 2700 1040 0 0 0.2 0.2 {}
 T {wide, so the series device sets the delay} 3020 -360 0 0 0.2 0.2 {}
-T {2 um, advanced copy leads by 0.9 to 2.4 ns} 3020 -160 0 0 0.2 0.2 {}
-T {0.35 um, non-overlap 2.1 to 4.7 ns} 3020 40 0 0 0.2 0.2 {}
+T {rppd 10 kOhm, advanced copy leads by 1.3 to 2.5 ns} 3020 -160 0 0 0.2 0.2 {}
+T {rppd 14 kOhm, non-overlap 2.4 to 4.0 ns} 3020 40 0 0 0.2 0.2 {}
 T {about 150 fF, swamps the device parasitics} 3020 240 0 0 0.2 0.2 {}
 T {squares the RC edge} 3020 440 0 0 0.2 0.2 {}
 T {half the PMOS width, even edges} 3020 640 0 0 0.2 0.2 {}

@@ -38,6 +38,7 @@ C {lab_pin.sym} 700 60 0 1 {name=l26 lab=gnn}
 C {lab_pin.sym} 500 80 0 0 {name=l27 lab=ibauxn}
 C {lab_pin.sym} 500 100 0 0 {name=l28 lab=pd}
 C {lab_pin.sym} 500 120 0 0 {name=l29 lab=pdb}
+C {lab_pin.sym} 500 140 0 0 {name=l29b lab=vcmo}
 T {PMOS cascode boost, NMOS input} 1100 -120 0 0 0.3 0.3 {}
 C {ota_auxn.sym} 1200 0 0 0 {name=xauxn}
 C {lab_pin.sym} 1100 0 0 0 {name=l30 lab=vdd}

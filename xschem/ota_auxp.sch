@@ -88,26 +88,26 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2000 260 0 0 {name=MC1 l=1u w=5u ng=1 m=1 model=s
 C {lab_pin.sym} 2020 230 0 1 {name=l53 lab=sn1}
 C {lab_pin.sym} 2020 290 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 2020 260 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 1980 260 0 0 {name=l56 lab=gnp}
-T {output CM sense} 1940 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 260 0 0 {name=l56 lab=xp}
+T {senses xp, xn, the source drains} 1940 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 260 0 0 {name=MC2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 230 0 1 {name=l57 lab=sn1}
 C {lab_pin.sym} 2420 290 0 1 {name=l58 lab=kn}
 C {lab_pin.sym} 2420 260 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 2380 260 0 0 {name=l60 lab=vcn}
-T {reference side, vcn} 2340 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 260 0 0 {name=l60 lab=vxref}
+T {reference side, vxref} 2340 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 260 0 0 {name=MC3 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 230 0 1 {name=l61 lab=sn2}
 C {lab_pin.sym} 2820 290 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 2820 260 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 2780 260 0 0 {name=l64 lab=gnn}
-T {output CM sense} 2740 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2780 260 0 0 {name=l64 lab=xn}
+T {senses xp, xn, the source drains} 2740 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MC4 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l65 lab=sn2}
 C {lab_pin.sym} 20 550 0 1 {name=l66 lab=kn}
 C {lab_pin.sym} 20 520 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} -20 520 0 0 {name=l68 lab=vcn}
-T {reference side, vcn} -60 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 520 0 0 {name=l68 lab=vxref}
+T {reference side, vxref} -60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 520 0 0 {name=MC7 l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 490 0 1 {name=l69 lab=kn}
 C {lab_pin.sym} 420 550 0 1 {name=l70 lab=vss}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 1620 490 0 1 {name=l81 lab=vcn}
 C {lab_pin.sym} 1620 550 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1620 520 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1580 520 0 0 {name=l84 lab=vcn}
-T {sets xp and xn near 0.4 V at 2 MS/s} 1540 580 0 0 0.2 0.2 {}
+T {fold cascode gate bias} 1540 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 520 0 0 {name=MRS l=3.4u w=2.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 490 0 1 {name=l85 lab=vpcn}
 C {lab_pin.sym} 2020 550 0 1 {name=l86 lab=vss}
@@ -144,6 +144,30 @@ C {lab_pin.sym} 2420 550 0 1 {name=l90 lab=vpcn}
 C {lab_pin.sym} 2420 520 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2380 520 0 0 {name=l92 lab=vpcn}
 T {top cascode bias, vdd - 1.2 V} 2340 580 0 0 0.2 0.2 {}
+T {Source drain level} 0 820 0 0 0.5 0.5 {}
+T {The CM loop holds xp and xn at vcmo/3 (0.4 V) whatever the current and temperature, so the NMOS cascodes and sources keep their margin at both speeds.} 0 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 940 0 0 {name=RX1 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=4 m=1}
+C {lab_pin.sym} 0 910 0 0 {name=l120 lab=vcmo}
+C {lab_pin.sym} 0 970 0 0 {name=l121 lab=rx1}
+T {128 kOhm units, 3 uA from vcmo} -60 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 940 0 0 {name=RX2 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=4 m=1}
+C {lab_pin.sym} 400 910 0 0 {name=l122 lab=rx1}
+C {lab_pin.sym} 400 970 0 0 {name=l123 lab=vxref}
+T {as RX1} 340 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 940 0 0 {name=RX3 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=4 m=1}
+C {lab_pin.sym} 800 910 0 0 {name=l124 lab=vxref}
+C {lab_pin.sym} 800 970 0 0 {name=l125 lab=rx3}
+T {as RX1, vxref = vcmo/3} 740 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 940 0 0 {name=MRX l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 910 0 1 {name=l126 lab=rx3}
+C {lab_pin.sym} 1220 970 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 1220 940 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 1180 940 0 0 {name=l129 lab=pdb}
+T {opens the divider in power-down} 1140 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 940 0 0 {name=CX model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 910 0 0 {name=l130 lab=vxref}
+C {lab_pin.sym} 1600 970 0 0 {name=l131 lab=vss}
+T {150 fF, kickback filter near 12 MHz} 1540 1000 0 0 0.2 0.2 {}
 T {Power-down parking} 0 1220 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1340 0 0 {name=MZP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1310 0 1 {name=l97 lab=vdd}
@@ -178,3 +202,4 @@ C {opin.sym} -400 150 0 0 {name=p6 lab=gnn}
 C {iopin.sym} -400 180 0 0 {name=p7 lab=ibauxn}
 C {ipin.sym} -400 210 0 0 {name=p8 lab=pd}
 C {ipin.sym} -400 240 0 0 {name=p9 lab=pdb}
+C {ipin.sym} -400 270 0 0 {name=p10 lab=vcmo}

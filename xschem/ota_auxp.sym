@@ -38,5 +38,8 @@ T {pd} -75 94 0 0 0.15 0.15 {}
 L 7 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=pdb dir=in}
 T {pdb} -75 114 0 0 0.15 0.15 {}
+L 7 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vcmo dir=in}
+T {vcmo} -75 134 0 0 0.15 0.15 {}
 T {@symname} -30 80 0 0 0.3 0.3 {}
 T {@name} -30 -40 0 0 0.2 0.2 {}

@@ -88,12 +88,12 @@ C {lab_pin.sym} 2420 290 0 1 {name=l50 lab=vbref}
 C {lab_pin.sym} 2420 260 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 2380 260 0 0 {name=l52 lab=ibcm}
 T {10 uA, 1x ibcm} 2340 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 260 0 0 {name=MRD l=3u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 260 0 0 {name=MRD l=5u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 230 0 1 {name=l53 lab=vbref}
 C {lab_pin.sym} 2820 290 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 2820 260 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 2780 260 0 0 {name=l56 lab=vbref}
-T {MN1 density, sets refresh level} 2740 320 0 0 0.2 0.2 {}
+T {MN1C density, sets refresh level} 2740 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MCD l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 20 550 0 1 {name=l58 lab=ibcm}

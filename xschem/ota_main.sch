@@ -6,19 +6,19 @@ S {}
 E {}
 T {Telescopic core} 0 -400 0 0 0.8 0.8 {}
 T {Main amplifier} 0 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP0 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP0 l=1u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=ibmain}
-T {160 uA tail, 16x MPD, 0.3 V at ss_cold} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP1 l=0.5u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {264 uA tail, 24x MPD, 0.19 V margin at ss_hot} -60 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP1 l=1.25u w=500u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=yn}
 C {lab_pin.sym} 420 0 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=inp}
-T {200 um2 for 0.45 mV offset, gm 1.35 mS} 340 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP2 l=0.5u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {L 1.25 um against the 3 nm L sigma, gm 1.46 mS} 340 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP2 l=1.25u w=500u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=yp}
 C {lab_pin.sym} 820 0 0 1 {name=l11 lab=vdd}
@@ -48,17 +48,17 @@ C {lab_pin.sym} 2420 30 0 1 {name=l26 lab=xp}
 C {lab_pin.sym} 2420 0 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 2380 0 0 0 {name=l28 lab=gnp}
 T {matched to MN3} 2340 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MN1 l=3u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MN1 l=5u w=270u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l29 lab=xn}
 C {lab_pin.sym} 2820 30 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 2820 0 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 2780 0 0 0 {name=l32 lab=vcmfb}
-T {360 um2 at gm/Id 8, vdsat 0.2 V} 2740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MN2 l=3u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 0 0 0 {name=l32 lab=vbn}
+T {fixed 9 of 12 units, 1350 um2 against Vth and L mismatch} 2740 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MN2 l=5u w=270u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l33 lab=xp}
 C {lab_pin.sym} 20 290 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} -20 260 0 0 {name=l36 lab=vcmfb}
+C {lab_pin.sym} -20 260 0 0 {name=l36 lab=vbn}
 T {matched to MN1} -60 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 260 0 0 {name=MPD l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 230 0 1 {name=l37 lab=vdd}
@@ -66,6 +66,30 @@ C {lab_pin.sym} 420 290 0 1 {name=l38 lab=ibmain}
 C {lab_pin.sym} 420 260 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 380 260 0 0 {name=l40 lab=ibmain}
 T {tail mirror unit, 1 uA/sq} 340 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 260 0 0 {name=MN1C l=5u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 230 0 1 {name=l41 lab=xn}
+C {lab_pin.sym} 820 290 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 820 260 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 780 260 0 0 {name=l44 lab=vcmfb}
+T {CMFB share, 3 of 12 units, light load on vcmfb} 740 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=MN2C l=5u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 230 0 1 {name=l45 lab=xp}
+C {lab_pin.sym} 1220 290 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 1220 260 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1180 260 0 0 {name=l48 lab=vcmfb}
+T {matched to MN1C} 1140 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 260 0 0 {name=MPB l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 230 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 1620 290 0 1 {name=l50 lab=vbn}
+C {lab_pin.sym} 1620 260 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 1580 260 0 0 {name=l52 lab=ibmain}
+T {four units into MNB, so vbn starts fast} 1540 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 260 0 0 {name=MNB l=5u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 230 0 1 {name=l81 lab=vbn}
+C {lab_pin.sym} 2020 290 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 2020 260 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1980 260 0 0 {name=l84 lab=vbn}
+T {MN1 density, 4 units against 9 in MN1 and MN2 each} 1940 320 0 0 0.2 0.2 {}
 T {Power-down parking} 0 700 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 820 0 0 {name=MI1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 790 0 1 {name=l53 lab=vdd}
@@ -109,6 +133,12 @@ C {lab_pin.sym} 2420 850 0 1 {name=l78 lab=vcmo}
 C {lab_pin.sym} 2420 820 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2380 820 0 0 {name=l80 lab=pd}
 T {parks gpn near its level} 2340 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 820 0 0 {name=MZNB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 790 0 1 {name=l85 lab=vbn}
+C {lab_pin.sym} 2820 850 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 2820 820 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 2780 820 0 0 {name=l88 lab=pd}
+T {parks vbn at vss} 2740 880 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 60 0 0 {name=p3 lab=inp}

@@ -15,4 +15,5 @@ Fix
 A small NMOS (0.6 um) on ck connects the bottom plate to the input at once. An overstress
 remains at ff_cold, where a few devices see 3.78 to 3.84 V for under 1 ns at turn-on. It is
 listed as open, because the fix needs the bottom-plate precharge released after the gate has
-risen, which ck and ckb alone cannot time.
+risen, which ck and ckb alone cannot time. The switch now boots from one threshold below vdd,
+and the note on the boot switch's terminal voltages gives what is left.

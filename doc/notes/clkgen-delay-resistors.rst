@@ -21,3 +21,8 @@ copies lead by 0.86 to 2.4 ns. At ff_cold that is below the 1 ns that the plan a
 so it is listed as open. The block simulation at typical did not converge its operating point
 and was not repeated, while the channel benches at typical run this clock generator. The bias
 generator keeps its rppd, whose terminals stay near ground.
+
+The MOS delays were later replaced by rppd again, because their spread over corners left the
+lead outside 1 to 3 ns (see the note on the advanced phases). The stops that this note
+describes were then traced to large steps in the power-up ramp, which the shared power-up
+include now prevents (see the note on transients in the power-up ramp).

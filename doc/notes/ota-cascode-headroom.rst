@@ -12,6 +12,8 @@ at typical, 0.46 to 0.48 V at 125 C and 0.18 V at 1 uA units.
 
 Fix
 ---
-Not done yet. Every corner fits a nearly constant 0.39 V, so the level should come from a
-reference derived from vcmo that depends on neither current nor temperature. The row stays
-open until then.
+The NMOS cascode boost now compares the current-source drains with vxref, a third of vcmo
+taken from a divider of three rppd resistors, in place of its own diode. The drains sit at
+0.404 to 0.408 V at every corner and both speeds. With the outputs at 0.7 V and 1.7 V the worst
+margin is 0.129 V (MN3 and MN4 at ss_hot, 2 MS/s) in a block simulation of the amplifier at
+the four corners. The ota_loop bench holds the margin with a row of the project's own.
