@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 PYTHON ?= python3
 
-.PHONY: all netlists signoff test clean
+.PHONY: all netlists signoff test pydeps clean
 
 all: netlists
 
@@ -21,11 +21,39 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(SCHEMATICS)
 	  --rcfile $(XSCHEMRC) -o ../build/xschem $*.sch >../build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
 
-signoff: netlists
+# Install the Python packages that the measurement scripts and their tests import
+pydeps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
+signoff: netlists pydeps
 	signoff run signoff/caesura.toml
 
-test:
+test: pydeps
 	$(PYTHON) -m pytest -q tools/tests
+
+# Draw the amplifier with Magic; the script writes build/layout/ota.mag and ota.gds.
+.PHONY: layout layout-plot
+layout:
+	rm -rf build/layout
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/ota.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep '^layout:' build/layout.log
+	@grep -q '^layout: wrote' build/layout.log
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py
+
+# Run each block's shortest bench at the crossings outside the sign-off corners. The results,
+# failures too, go to build/crossings/ and are recorded in doc/crossings.rst.
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_hv,tt_mim_low,tt_mim_high,ss_hot_mim_low
+CROSSING_BENCHES := ota_loop noise bias_start clock boot_stress settle
+.PHONY: crossings
+crossings: netlists pydeps
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --out build/crossings/signoff >build/crossings/summary.log 2>&1; \
+	  status=$$?; cat build/crossings/summary.log; exit $$status
 
 clean:
 	rm -rf build
