@@ -25,8 +25,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(SCHEMATICS)
 pydeps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-signoff: netlists pydeps
+signoff: netlists extract pydeps
 	signoff run signoff/caesura.toml
+	signoff run signoff/ota.toml
 
 test: pydeps
 	$(PYTHON) -m pytest -q tools/tests
@@ -43,6 +44,13 @@ layout:
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py
+
+# Extract the drawn amplifier with the sign-off command and merge the fingers that Magic
+# extracts one by one, which would otherwise triple the devices of every channel transient
+.PHONY: extract
+extract: layout netlists pydeps
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) tools/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 
 # Run each block's shortest bench at the crossings outside the sign-off corners. The results,
 # failures too, go to build/crossings/ and are recorded in doc/crossings.rst.
