@@ -2,7 +2,7 @@ noise: input-referred noise estimate, x8, 2 MS/s
 
 .include benches/fixtures.spice
 
-.param ph2=1 vcmi=1.6 vcmo=1.2 vicm=1.0
+.param ph2=1 vcmi=1.6 vcmo=1.2 vicm=1.0 rdrive=1e18
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -41,6 +41,11 @@ lsump xp vcmi 1e12
 lsumn xn vcmi 1e12
 lbotp bp icm 1e12
 lbotn bn icm 1e12
+
+* input drive of the bottom plates, open except at the sampling instant
+* At 1e18 ohm its noise current is 1.3e-19 A/rtHz, far below the junctions' own.
+rdrivep bp icm {rdrive}
+rdriven bn icm {rdrive}
 bhold hold 0 v = (v(outp) + v(outn))/2 - v(vcmo) + v(xota.vbref)
 lhold hold xota.vcmfb 1e12
 vrange range 0 {vdd}
@@ -48,6 +53,10 @@ lrange xcap.lat8 range 1e12
 
 * start Newton from outputs near vcmo, as in ota_loop
 .nodeset v(outp)={vcmo} v(outn)={vcmo}
+
+* Raise the pivot threshold from 1e-3 to 1e-2, without which the p1 .op of the merged ota
+* fails at ff_cold. Every .ac and .noise repeats the .op, so it holds for the whole deck.
+.option pivrel=1e-2
 
 * differential test current into the summing nodes, off until the sampling instant
 isump 0 xp dc 0 ac 0
@@ -77,6 +86,10 @@ echo "# op check p2: xp-vcmi $&errp V, xn-vcmi $&errn V, out cm-vcmo $&errcm V, 
 echo "@op p2 $&errp $&errn $&errcm $&errdiff $&latch"
 echo "@kelvin $&tk"
 
+* keep the supply in a variable, since the analyses below leave v(vdd) in another plot
+let vsup = v(vdd)
+set supply = $&vsup
+
 * unit capacitor at 1 MHz
 ac lin 1 1meg 1meg
 let cunit = abs(imag(i(vunit)))/(2*pi*1e6)
@@ -104,10 +117,12 @@ print all > noise_p1.txt
 
 * summing-node capacitance at the sampling instant
 * S2 has opened on p1p while S5 and the input switches still conduct, so the charge that is
-* sampled sees Cs, Cf with its Miller share through S5, and every parasitic of the node.
-let vsup = v(vdd)
+* sampled sees Cs, Cf with its Miller share through S5, and every parasitic of the node. The
+* drive resistors stand for the input switches, which this testbench leaves out.
 alter vp1p dc = 0
-alter vp1pb dc = $&vsup
+alter vp1pb dc = $supply
+alter rdrivep = 1
+alter rdriven = 1
 op
 alter @isump[acmag] = 1
 alter @isumn[acmag] = 1

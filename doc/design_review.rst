@@ -5,8 +5,9 @@ The plan of the channel was reviewed against the specification before the circui
 and again later from the specification and the plan alone. Each row gives a failing case that
 was worked through with numbers, its severity, what was done about it and the test or run that
 now covers it. Rows R11 to R14 come from the second reading, which simulated nothing. Row R15 was found
-while the benches were built. Where a
-part is not built yet, the rule is written into that part's description and the case is held in
+while the benches were built. Rows L1 to L12 come from a review of the first landing, which read
+its netlists, benches and measurement code and reran parts of it. Where a part is not built
+yet, the rule is written into that part's description and the case is held in
 ``signoff/pending``.
 
 .. list-table::
@@ -32,9 +33,9 @@ part is not built yet, the rule is written into that part's description and the 
        see only capacitors and open switches, so .op leaves them at leakage levels and the
        common-mode loop open at DC. Gain, margins and noise then describe a mis-biased circuit.
      - Serious
-     - Declared 1 TOhm fixtures to vcmi and to the input common mode, a 1 TOhm and DC source
-       from each output to the CMFB control node, and no figure unless xp, xn and the output
-       common mode sit within 5 mV and 10 mV of their references.
+     - Declared fixtures that hold each floating node at DC (first 1 TOhm resistors, now 1 TH
+       inductors, see L3), and no figure unless xp, xn and the output common mode sit within
+       5 mV and 10 mV of their references.
      - ota_loop and noise benches, which print their operating-point checks.
    * - R3
      - NMOS current sources at gm/Id below 5.3 /V leave triode at 125 C, and fixed cascode
@@ -42,13 +43,15 @@ part is not built yet, the rule is written into that part's description and the 
      - Serious
      - NMOS sources at gm/Id of 7 to 10 /V, their drains held near 0.45 V, the pair's drains
        near 1.95 V, every stacked device at least 0.1 V above its saturation voltage.
-     - ota_loop, which prints each device's saturation margin (so far only from operating points
-       that miss their check, so the margin is listed open).
+     - ota_loop, which prints the worst saturation margin of the stacked devices with the
+       outputs at 0.7 V and 1.7 V at both speeds, held by the project's row
+       ota_saturation_margin (see L12).
    * - R4
      - A planted fault of p1 in place of p1p on S2 moves no row, because S2 still opens first.
      - Serious
      - The circuit fault is S5 driven by p2, which shorts the outputs while amplifying.
-     - A fault entry aimed at ota_loop, not built yet (listed in pending).
+     - The fault entry s5_on_p2, aimed at the ota_dc_gain row (the DC gain falls to about
+       -37 dB at tt with it).
    * - R5
      - The CPU budget was 3.5 times low: about 3.2 s of CPU per 2 MS/s conversion.
      - Serious
@@ -84,7 +87,8 @@ part is not built yet, the rule is written into that part's description and the 
      - If both edges of p1p lead p1, p1p can overlap p2 by up to 1 ns.
      - Minor
      - Only the falling edges of p1p and p2p lead.
-     - clkgen's block simulation at ss_hot and ff_cold (a scratch deck, not a committed bench).
+     - clock bench, which measures both leads and both non-overlaps at every corner (rows
+       clock_advance and clock_nonoverlap).
    * - R11
      - A wake bench that compares samples 16 to 20 with samples 28 to 32 of the same run passes
        an amplifier that never leaves a wrong stable state after power-down, because both groups
@@ -124,7 +128,95 @@ part is not built yet, the rule is written into that part's description and the 
        summing nodes and vcmfb, so the operating point sits 10 mV to 1 V from vcmi and the 5 mV
        check can never hold. A lower resistance would put the fixture's pole above 0.1 Hz.
      - Serious
-     - Each fixture keeps 1 TOhm in series with its own DC source, which the deck moves after
-       each .op until the node sits at its level, as the p1 reset of the summing nodes and the
-       refresh of the CMFB charge do in operation. The checks themselves are unchanged.
-     - ota_loop and noise benches, which print the servoed source values and the checks.
+     - First a servo of 1 TOhm fixture sources. It could not hold against leakage at 125 C
+       and was replaced by the inductor fixtures of L3. The checks themselves are unchanged.
+     - ota_loop and noise benches, which print the checks.
+   * - L1
+     - The input pair's 0.5 um gate puts the offset rows out of reach. The kit's 3 nm sigma of
+       length moves the pair's Vsg by about 1.1 mV per device, so the channel gave 2.63 mV (x8)
+       and 3.84 mV (x2) against 1.5 mV.
+     - Serious
+     - Input pair 500/1.25 um, tail 264 uA. NMOS current sources 270/5 um on a fixed gate in
+       parallel with 90/5 um on vcmfb. The breakdown by device group is in the note on the
+       amplifier's offset.
+     - offset bench, 30 samples, both ranges and both speeds.
+   * - L2
+     - S5 (about 590 ohm) stores gm Vos R(S5), about 0.85 Vos, on Cf in p1, and the amplifier's
+       p1 noise with it.
+     - Serious
+     - S5 is 24 um NMOS and 24 um PMOS, about 95 ohm, so gm R(S5) is about 0.14. The noise
+       estimate adds the p1 share that S5 stores on Cf.
+     - offset bench, and the p1_uv share of the noise bench.
+   * - L3
+     - ota_loop and noise lose their operating point in x2 and at three corners, because
+       leakage overrides the 1 TOhm fixtures.
+     - Serious
+     - 1 TH inductors hold xp and xn at vcmi, bp and bn at the input common mode and the range
+       latch at its state, and a controlled source closes the output common mode onto vcmfb
+       through another inductor. One .op serves every case and the servo is gone. ota_loop
+       instantiates the ota cell and breaks the CMFB and boost loops on its own nets, so it
+       reads the extracted netlist too.
+     - ota_loop and noise at every corner, x8 and x2, both speeds, p1 and p2.
+   * - L4
+     - About one transient in ten stops with "timestep too small" in the power-up ramp, so a
+       corner is left open.
+     - Serious
+     - One shared include, ``benches/powerup.spice``, holds the step at 1 ns through the ramp
+       with a breakpoint source. The tolerances are unchanged. The merged offset record keeps
+       the 10 ns maximum step of the 2 MS/s runs.
+     - every transient bench at every corner and every offset sample.
+   * - L5
+     - The loop checks cannot see a wrong sign, and outp - outn is not bounded.
+     - Serious
+     - A margin is printed only where the loop gain's sign at 10 Hz shows negative feedback,
+       and the operating-point check bounds outp - outn within 10 mV.
+     - ota_loop.
+   * - L6
+     - The boot switch's devices see about 4.9 V gate to bulk, drain to bulk and well to
+       substrate at ff_cold, and the check looked only at gate-source, gate-drain and
+       drain-source.
+     - Serious
+     - Every terminal pair is checked against the kit's ratings, with gate to bulk counted only
+       where no channel shields the oxide. The switch boots from one threshold below vdd. The
+       gate node, the bottom plate and casc still dip 30 to 50 mV below ground at turn-off at
+       tt and ff_cold, so the row stays open.
+     - boot_stress bench, row boot_switch_stress (open, in ``signoff/pending``).
+   * - L7
+     - The wake bench judged from 16.25 periods after pd falls.
+     - Minor
+     - The bench judges from the last conversion that the converter reads within 16 periods of
+       pd falling.
+     - wake bench, and the measurement test of that conversion's choice.
+   * - L8
+     - The noise band starts at 1 kHz, and the p1 term of L2 is missing.
+     - Minor
+     - .noise runs from 1 Hz to 1 GHz in the p2 and p1 states, the p1 share is added, each share
+       is printed, and kT/C uses the summing-node capacitance measured at the sampling instant.
+     - noise bench (kt_c_uv, amp_uv, p1_uv, input_noise_uv).
+   * - L9
+     - bias_start loads each output with one small diode, while ibmain drives about 0.7 pF.
+     - Minor
+     - Every bias output drives copies of its real consumers with their sizes.
+     - bias_start bench.
+   * - L10
+     - The x2 feedback path through NMOS-only T-switches is unmeasured, and x2 has no phase
+       margin figure.
+     - Minor
+     - Complementary T-switches changed the x2 unity gain by under 0.5% at ss_cold and ff_cold
+       in a block simulation, so they stay NMOS-only.
+     - ota_loop, which prints the x2 margins at every corner and both speeds.
+   * - L11
+     - ``make test`` fails on a fresh machine with "No module named pytest".
+     - Minor
+     - ``make test`` and ``make signoff`` install the Python packages they use.
+     - ``.ci/run`` in a fresh clone with an empty HOME.
+   * - L12
+     - NMOS cascodes keep 0.069 to 0.083 V over saturation at 125 C and the current sources
+       0.053 V at 200 kS/s, the advanced phases lead by 0.86 ns at ff_cold, and the bias
+       currents spread 8.1 to 11.9 uA.
+     - Minor
+     - The NMOS boost holds the current-source drains at a third of vcmo from a poly divider.
+       The clock delays are rppd again, sized for the lead and the non-overlap. The bias spread
+       (20.3% at ss_hot) is not mended, and every row runs at every corner with it.
+     - Rows of the project's own: ota_saturation_margin, clock_advance, clock_nonoverlap and
+       bias_spread (open, in ``signoff/pending``).

@@ -53,6 +53,17 @@ def terms(path):
     return total, sources
 
 
+def tagged(log, tag):
+    """The value of the run.log line '@TAG value'."""
+    match = re.search(rf"(?m)^@{tag} (\S+)\s*$", log)
+    if not match:
+        raise EstimateError(f"run.log holds no @{tag} line")
+    try:
+        return float(match[1])
+    except ValueError:
+        raise EstimateError(f"run.log: @{tag} reads {match[1]!r}") from None
+
+
 def power(sources, keep):
     return math.sqrt(sum(value ** 2 for name, value in sources if keep(name)))
 
@@ -62,7 +73,14 @@ def main():
     log = (folder / "run.log").read_text(errors="replace")
 
     # read the operating point checks and the corner's unit capacitor and temperature
-    checks = dict((phase, [float(word) for word in rest.split()]) for phase, rest in re.findall(r"(?m)^@op (p\d) (.*)$", log))
+    checks = {}
+    for phase, rest in re.findall(r"(?m)^@op (p\d)(.*)$", log):
+        try:
+            checks[phase] = [float(word) for word in rest.split()]
+        except ValueError:
+            raise EstimateError(f"run.log: the {phase} operating point check reads {rest.strip()!r}") from None
+        if len(checks[phase]) != 5:
+            raise EstimateError(f"run.log: the {phase} operating point check holds {len(checks[phase])} values, expected 5")
     if set(checks) != {"p1", "p2"}:
         raise EstimateError("the deck printed no operating point check for p1 and p2")
     failed = []
@@ -72,9 +90,7 @@ def main():
                 failed.append(f"{phase} {name} {error * 1e3:.2f} mV")
         if latch < VDD_HALF:
             failed.append(f"{phase} range latch not in x8")
-    unit = float(re.search(r"(?m)^@unit (\S+)$", log)[1])
-    csum = float(re.search(r"(?m)^@csum (\S+)$", log)[1])
-    kelvin = float(re.search(r"(?m)^@kelvin (\S+)$", log)[1])
+    unit, csum, kelvin = (tagged(log, tag) for tag in ("unit", "csum", "kelvin"))
     cs, cf = CS_UNITS * unit, CF_UNITS * unit
 
     # integrate

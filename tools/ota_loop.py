@@ -37,6 +37,13 @@ LOOPS = {
 FIGURE = {"differential": "pm_deg", "cmfb": "cm_pm_deg", "nmos boost": "boost_pm_deg", "pmos boost": "boost_pm_deg"}
 
 LIMITS = {"xp": 5e-3, "xn": 5e-3, "cm": 10e-3, "diff": 10e-3}
+
+# Pivot thresholds (pivrel, pivtol) tried in turn until .op converges, ngspice's defaults
+# first. At ff_cold the gmin stepping of some merged-ota cases runs into NaN and a fold,
+# and which cases do changes with the pivots, so no single setting serves every case.
+# The setting that found the case's .op stays for its .ac runs, which repeat the .op.
+PIVOTS = [(1e-3, 1e-13), (1e-2, 1e-13), (1e-3, 1e-18)]
+
 FAILURES = re.compile(r"simulation\(s\) aborted|Transient op|Timestep too small|"
                       r"^\s*Error|no such vector|can't find|not found", re.I | re.M)
 
@@ -115,7 +122,12 @@ def control_block(folder, stack, loops):
         values = {"fast": 1, "x8": 1, "ph2": 1, "swing": 0} | settings
         lines.append(f"echo @case {tag}")
         lines.extend(f"alterparam {key} = {value}" for key, value in values.items())
-        lines.extend(["reset", "let opok = 0", "op", "let opok = v(xp) gt 0"])
+        lines.extend(["reset", "let opok = 0"])
+        for attempt, (relative, absolute) in enumerate(PIVOTS, 1):
+            guard = [] if attempt == 1 else ["if opok = 0"]
+            lines.extend(guard + [f"echo @attempt {attempt} pivrel {relative:g} pivtol {absolute:g}",
+                                  f"option pivrel={relative:g} pivtol={absolute:g}", "op", "let opok = v(xp) gt 0"])
+            lines.extend(["end"] if guard else [])
         for name, expression in [("xp", "v(xp)"), ("xn", "v(xn)"), ("outp", "v(outp)"), ("outn", "v(outn)"),
                                  ("vcmi", "v(vcmi)"), ("vcmo", "v(vcmo)"), ("r8", "v(xcap.r8)"), ("vbref", "v(vbref)")]:
             lines.extend([f"let op_{name} = {expression}", f"echo @op {name} $&op_{name}"])
@@ -155,6 +167,22 @@ def control_block(folder, stack, loops):
         lines.append("destroy all")
     lines += ["rusage time", ".endc"]
     return "\n".join(lines)
+
+
+def superseded(log):
+    """The log without the attempts that a later attempt of the same case replaced."""
+    kept, attempt = [], []
+    for line in log.splitlines(keepends=True):
+        if line.startswith("@attempt "):
+            attempt = [line]
+        elif line.startswith("@case "):
+            kept += attempt + [line]
+            attempt = []
+        elif attempt:
+            attempt.append(line)
+        else:
+            kept.append(line)
+    return "".join(kept + attempt)
 
 
 def sections(log):
@@ -265,6 +293,12 @@ def report(folder, log, stack, vdd):
             print(f"# {label}: not reached by the simulation")
             broken += 1
             continue
+
+        # judge the last attempt only, after naming the failed ones
+        attempts = re.split(r"(?m)^@attempt (.*)$", text)
+        if len(attempts) > 3:
+            print(f"# {label}: .op failed with {'; '.join(attempts[1:-2:2])}, found with {attempts[-2].strip()}")
+        text = attempts[-1]
         if failure := FAILURES.search(text):
             print(f"# {label}: ngspice reported '{failure[0].strip()}'")
             broken += 1
@@ -369,6 +403,11 @@ def main():
         log += (folder / f"{name}.log").read_text(errors="replace")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ngspice exits {'with errors' if failed else 'cleanly'}, cpu {cpu.ru_utime + cpu.ru_stime:.1f} s")
+
+    # ngspice's status counts the attempts that a later one replaced
+    if failed and not FAILURES.search(superseded(log)):
+        print("# ngspice's errors all come from .op attempts that a later attempt replaced")
+        failed = 0
 
     broken = report(folder, log, stack, vdd)
     if failed or broken:

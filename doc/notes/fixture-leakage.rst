@@ -17,3 +17,6 @@ source by its node's error and repeats, at most six times, which stands for the 
 the summing nodes and the refresh of the CMFB charge. At typical the check then holds (xp
 within 0.4 mV, output common mode within 3.6 mV). The x2 case in p2 and the corners other
 than typical still land in a wrong state or fail to converge, so those figures stay open.
+
+The servo was later replaced by 1 TH inductor fixtures, which hold each node at DC against any
+leakage and need no second .op (see the note on the loop fixtures).

@@ -8,7 +8,7 @@ import numpy as np
 TOOLS = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(TOOLS))
 
-from ota_loop import margin, op_check  # noqa: E402
+from ota_loop import FAILURES, margin, op_check, superseded  # noqa: E402
 
 FREQUENCY = np.logspace(0, 10, 201)
 
@@ -56,3 +56,16 @@ def test_op_check_bounds_the_differential_output():
     assert not failed
     failed, _ = op_check(good | {"r8": 0.0}, {"x8": 1, "swing": 0.01}, 3.3)
     assert "range latch" in failed[0]
+
+
+def test_replaced_attempts_are_not_judged():
+    print("a case whose first .op attempt failed and whose second converged")
+    log = ("@case fast_x8_p2\n@attempt 1 pivrel 0.001 pivtol 1e-13\nError: Transient op failed, timestep too small\n"
+           "@attempt 2 pivrel 0.01 pivtol 1e-13\n@op xp 1.6\n@case slow_x8_p2\n@attempt 1 pivrel 0.001 pivtol 1e-13\n@op xp 1.6\n")
+    kept = superseded(log)
+    assert not FAILURES.search(kept)
+    assert "@attempt 2" in kept and "@case slow_x8_p2" in kept and kept.count("@op xp") == 2
+
+    print("the same case with its last attempt failed as well")
+    log = log.replace("@op xp 1.6\n@case slow", "Error: Transient op failed, timestep too small\n@case slow", 1)
+    assert FAILURES.search(superseded(log))
