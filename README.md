@@ -43,64 +43,110 @@ hands a settled 2 Vpp differential output to the chip's 10-bit converter. It run
 | smp | out | p2p, the converter's sampling strobe |
 | vdd, vddd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, ground |
 
+## Layout
+
+The amplifier `ota` (main amplifier, both gain-boost auxiliaries and the CMFB with its
+capacitors) is drawn by a Magic script, `layout/ota.tcl`, from the kit's device generators.
+It measures 92.4 um by 461.5 um, with a common-centroid input pair, common-centroid NMOS
+current sources, matched CMFB capacitors, dummies and a guard ring around every row. `make
+layout` builds it in `build/layout/`, and `make extract` extracts it with the sign-off
+command (capacitance only) and merges the fingers that Magic extracts one by one back into
+devices, so that a channel transient evaluates about 110 amplifier devices and not 410. The
+note on the amplifier layout in `doc/notes/` gives the floorplan and the extracted wiring
+capacitance.
+
+![ota layout](doc/ota_layout.png)
+
 ## Results
 
-All figures below come from one `signoff run signoff/caesura.toml` of this tree on
-2026-12-21, on the schematics with estimated wire loads (no layout yet). Corners are tt
-(3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C).
-A row marked open is listed with its reason in `signoff/pending`.
+The figures below come from `signoff sim` runs of this tree on 2026-12-22, each named in the
+last column, at the four corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V,
+-40 C) and ff_cold (3.6 V, -40 C). In every channel bench the amplifier is its extracted
+layout (merged fingers) and the other blocks are their schematics with estimated wire loads.
+The sign-off command reports such rows as "on the schematic", because the other blocks are
+schematics. A row marked open is listed with its reason in `signoff/pending`.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| Function, typical | at most 0.5 % FS | 0.038 % FS | tt, vicm 0.5 and 1.5 V | met |
-| Function, every corner | at most 0.5 % FS | 0.019 to 0.038 % FS in 7 of 8 runs | ss_cold at vicm 1.5 V stopped | open |
-| Settling, x8 | at most 0.05 % FS | 0.00023 % FS | worst at ss_hot | met |
-| Settling, x2 | at most 0.05 % FS | 0.00045 % FS | worst at ss_cold | met |
-| OTA DC gain | at least 90 dB | 138.4 to 143.3 dB (x8) | tt, ss_cold | open |
-| Differential phase margin | at least 60 deg | 89.6 to 91.5 deg (x8) | tt, ss_cold | open |
-| CMFB phase margin, p1 and p2 | at least 45 deg | 85.5 deg worst | tt, ss_hot, ff_cold | open |
-| Boost phase margin | at least 45 deg | 57.6 deg worst | tt, ss_hot, ff_cold | open |
-| Input-referred noise, x8 (estimate) | at most 120 uV | 81.0 uV (tt), 67.8 uV (ss_cold) | ss_hot, ff_cold missing | open |
-| THD, x2, 1.8 Vpp | at most -66 dBc | -84.9 dBc | tt, vicm 0.5 and 1.5 V | met |
-| Offset sigma, x8 / x2, 2 MS/s | at most 1.5 mV | 2.63 / 3.84 mV (26 of 30 samples) | tt | open |
-| Offset sigma, x8 / x2, 200 kS/s | at most 1.5 mV | 2.15 / 2.84 mV (26 of 30 samples) | tt | open |
-| Wake, 16 periods after pd | at most 0.1 % FS | 0.0006 and 0.0023 % FS | ff_cold, ss_hot; tt and ss_cold stopped | open |
-| Bias start-up | at most 2000 ns | 398 ns | worst at ss_hot | met |
-| Power, 2 MS/s | at most 6 mW | 1.29 mW | tt | met |
-| Power, 200 kS/s | at most 1 mW | 0.161 mW | tt | met |
-| Model agreement, SNDR, control logic | | not built | | open |
+| Row | Limit | Result | Worst at | Run | Status |
+|---|---|---|---|---|---|
+| Function, typical | at most 0.5 % FS | 0.024 % FS | tt, vicm 0.5 V | A | met |
+| Function, every corner | at most 0.5 % FS | 0.0094 to 0.026 % FS | ff_cold, vicm 1.5 V | A | met |
+| Settling, x8 | at most 0.05 % FS | 0.00037 % FS | ss_hot | A | met |
+| Settling, x2 | at most 0.05 % FS | 0.00021 % FS | ss_cold | A | met |
+| OTA DC gain | at least 90 dB | 118.7 to 148.3 dB | ss_hot, slow x2 p2 | B | met |
+| Differential phase margin | at least 60 deg | 85.4 to 91.6 deg | ss_hot, fast x2 p2 | B | met |
+| CMFB phase margin, p1 and p2 | at least 45 deg | 85.9 to 91.7 deg | ff_cold | B | met |
+| Boost phase margin | at least 45 deg | 56.4 to 75.9 deg | ff_cold, PMOS boost | B | met |
+| Phase margin, amplifier alone (drawn) | at least 60 deg | 85.4 deg worst | ss_hot | C | met |
+| Input-referred noise, x8 (estimate) | at most 120 uV | 77.3 to 102.4 uV | ss_hot | D | met |
+| Input-referred noise, x8, stretch | at most 100 uV | 102.4 uV | ss_hot | D | missed (stretch, gates nothing) |
+| THD, x2, 1.8 Vpp | at most -66 dBc | -77.5 dBc | tt, vicm 1.5 V | A | met |
+| Offset sigma, x8, 2 MS/s | at most 1.5 mV | 1.25 mV (30 samples) | tt | A | met |
+| Offset sigma, x2, 2 MS/s | at most 1.5 mV | 1.53 mV (30 samples) | tt | A | open |
+| Offset sigma, x8, 200 kS/s | at most 1.5 mV | 0.85 mV (30 samples) | tt | A | met |
+| Offset sigma, x2, 200 kS/s | at most 1.5 mV | 1.06 mV (30 samples) | tt | A | met |
+| Wake, 16 periods after pd | at most 0.1 % FS | 0.00014 to 0.014 % FS | ss_cold | A | met |
+| Bias start-up | at most 2000 ns | 310 to 398 ns | ss_hot | E | met |
+| Power, 2 MS/s | at most 6 mW | 1.73 mW | tt | A | met |
+| Power, 200 kS/s | at most 1 mW | 0.206 mW | tt | A | met |
+| Model agreement, SNDR, control logic | | not built | | | open |
+
+Rows of the project's own, which hold figures that the plan sets for the blocks:
+
+| Row | Limit | Result | Worst at | Run | Status |
+|---|---|---|---|---|---|
+| Saturation margin of the stacked devices | at least 0.1 V | 0.131 to 0.205 V | ss_hot, fast x8 | B | met |
+| Lead of p1p and p2p | 1 to 3 ns | 1.28 to 2.53 ns | ff_cold | E | met |
+| Non-overlap of p1 and p2 | 2 to 5 ns | 2.43 to 4.04 ns | ff_cold | E | met |
+| Bias current spread | at most 15 % | 11.5 to 20.3 % | ss_hot | E | open |
+| Boot-switch stress over the kit's ratings | at most 0 V | -0.247 to 0.053 V | tt | E | open |
+
+The runs, each `signoff sim CONFIG BENCH...` with a copy of the configuration:
+
+| Run | Benches | Configuration |
+|---|---|---|
+| A | function settle thd offset wake power, 30 offset samples | signoff/caesura.toml |
+| B | ota_loop noise | signoff/caesura.toml (ota_loop figures repeated in a second run, same values) |
+| C | ota_loop | signoff/ota.toml (the amplifier alone, extracted) |
+| D | noise, with the summing node measured at the sampling instant | signoff/caesura.toml |
+| E | clock boot_stress bias_start | signoff/caesura.toml |
 
 The noise figure is an estimate: `.noise` of the amplifier in the p2 state, integrated from
-1 kHz to 1 GHz, plus the sampled kT/C of p1. ngspice has no periodic noise analysis.
+1 Hz to 1 GHz, the share of the p1 noise that S5 stores on Cf, and the sampled kT/C of the
+summing-node capacitance measured at the instant S2 opens. ngspice has no periodic noise
+analysis. Magic's extraction counts each transistor's gate area once more as poly over the
+substrate, so the amplifier's inputs and vcmfb carry about 110 to 130 fF more than the layout does,
+which makes the offset, noise and settling figures slightly pessimistic.
+
+The crossings outside the sign-off corners are recorded in `doc/crossings.rst`.
 
 ## Simulation time
 
-One ngspice thread runs each bench. The CPU times below are ngspice's own analysis times at
-the typical corner from the same run, with eight runs sharing the machine's eight cores.
+One ngspice thread runs each simulation. The CPU times below are ngspice's analysis times
+from run A and from the loop runs, with up to eight runs sharing the machine's eight cores.
 
-| Bench | What one run simulates | CPU time |
-|---|---|---|
-| function | 20 conversions at 2 MS/s, then 16 conditioning and 6 conversions at 200 kS/s | 310 s |
-| settle | four records of 8 conversions, two with a tenfold amplify phase | 140 s |
-| thd | 80 conversions at 2 MS/s | 546 s |
-| offset (one mismatch sample) | 10 conversions at 2 MS/s, then 16 conditioning and 8 at 200 kS/s | 249 s |
-| wake | a running reference and a wake from zero charge, 24 conversions | 160 s (ff_cold) |
-| power | 10 periods at 2 MS/s, then 16 conditioning and 6 at 200 kS/s | 173 s |
-| ota_loop, noise, bias_start | operating points, .ac and .noise, four short transients | under 6 min, 1 min, 1 min (wall) |
+| Bench | What one run simulates | Runs in CI | CPU time of all runs |
+|---|---|---|---|
+| function | 20 conversions at 2 MS/s, then 16 conditioning periods and 3 conversions at 200 kS/s | 8 | 34 min |
+| settle | four records of 8 conversions, two with a tenfold amplify phase | 4 | 8 min |
+| thd | 80 conversions at 2 MS/s | 2 | 15 min |
+| offset | 10 conversions at 2 MS/s, 6 conditioning periods and 5 conversions at 200 kS/s, one record | 30 | 67 min |
+| wake | a running reference and a wake from zero charge, 24 conversions | 4 | 11 min |
+| power | 10 periods at 2 MS/s, then 16 conditioning and 6 at 200 kS/s | 1 | 3 min |
+| ota_loop | 16 operating points with .ac, 4 margin operating points | 4, 4 in the amplifier's configuration and 4 for the S5 fault | 1 to 2.4 min each |
+| noise, clock, boot_stress, bias_start | operating points, .ac and .noise, short transients | 4 each | under 1 min each |
 
-A 2 MS/s conversion of the whole channel costs about 7 s of CPU and a 200 kS/s conversion
-about 4 to 8 s, taken from the two records of the same run. The spec check of the whole run
-took 29 minutes of wall time on eight cores, and a whole `.ci/run` in a fresh clone took
-about 30 minutes.
+Run A took 140 CPU-minutes (user plus system of every ngspice run) and 31 minutes of wall
+time on eight cores. The CI figure is given with the closing run below.
 
 ## Running it
 
-The project needs ngspice 45, xschem, Python 3 with numpy, scipy and pytest, the IHP SG13G2
-kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design
-machines and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 with numpy, scipy and
+pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is
+installed on the design machines and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run the main job (netlist the schematics, then sign off every configuration):
+Run the main job (netlist the schematics, draw and extract the amplifier, then sign off the
+channel, signoff/caesura.toml, and the amplifier alone, signoff/ota.toml):
 
 ```
 make signoff
@@ -112,6 +158,15 @@ Run the tests of the measurement scripts:
 make test
 ```
 
-`.ci/run` installs the Python packages, builds from source, runs both and prints the open
-items. The benches are in `benches/`, the measurement scripts in `tools/`, the review of the
-plan in `doc/design_review.rst` and the design failures met so far in `doc/notes/`.
+Run each block's shortest bench at the crossings outside the sign-off corners (not part of
+CI, about 30 minutes on eight cores):
+
+```
+make crossings
+```
+
+`.ci/run` installs the Python packages, builds from source, signs off both configurations,
+prints the open items and runs the tests. The benches are in `benches/`, the measurement
+scripts in `tools/`, the layout script in `layout/`, the review of the plan and of the first
+landing in `doc/design_review.rst`, the crossings in `doc/crossings.rst` and the design
+failures met so far in `doc/notes/`.
