@@ -50,8 +50,9 @@ yet, the rule is written into that part's description and the case is held in
      - A planted fault of p1 in place of p1p on S2 moves no row, because S2 still opens first.
      - Serious
      - The circuit fault is S5 driven by p2, which shorts the outputs while amplifying.
-     - The fault entry s5_on_p2, aimed at the ota_dc_gain row (the DC gain falls to about
-       -37 dB at tt with it).
+     - The fault entry s5_on_p2, aimed at the typical function row (45% FS with it). ota_loop
+       shows the collapse too (about -37 dB of DC gain at tt), but some of the faulty circuit's
+       operating points do not converge there, which voids a run rather than failing the row.
    * - R5
      - The CPU budget was 3.5 times low: about 3.2 s of CPU per 2 MS/s conversion.
      - Serious
