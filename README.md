@@ -126,13 +126,13 @@ from run A and from the loop runs, with up to eight runs sharing the machine's e
 
 | Bench | What one run simulates | Runs in CI | CPU time of all runs |
 |---|---|---|---|
-| function | 20 conversions at 2 MS/s, then 16 conditioning periods and 3 conversions at 200 kS/s | 8 | 34 min |
+| function | 20 conversions at 2 MS/s, then 16 conditioning periods and 3 conversions at 200 kS/s | 8, and 2 for the S5 fault | 34 min, and 9 min |
 | settle | four records of 8 conversions, two with a tenfold amplify phase | 4 | 8 min |
 | thd | 80 conversions at 2 MS/s | 2 | 15 min |
 | offset | 10 conversions at 2 MS/s, 6 conditioning periods and 5 conversions at 200 kS/s, one record | 30 | 67 min |
 | wake | a running reference and a wake from zero charge, 24 conversions | 4 | 11 min |
 | power | 10 periods at 2 MS/s, then 16 conditioning and 6 at 200 kS/s | 1 | 3 min |
-| ota_loop | 16 operating points with .ac, 4 margin operating points | 4, 4 in the amplifier's configuration and 4 for the S5 fault | 1 to 2.4 min each |
+| ota_loop | 16 operating points with .ac, 4 margin operating points | 4, and 4 in the amplifier's configuration | 1 to 2.4 min each |
 | noise, clock, boot_stress, bias_start | operating points, .ac and .noise, short transients | 4 each | under 1 min each |
 
 Run A took 140 CPU-minutes (user plus system of every ngspice run) and 31 minutes of wall
