@@ -3,7 +3,7 @@ function: channel output against Cs/Cf times the input
 .include benches/fixtures.spice
 .include spice/channel.spice
 
-.param t=500n fast=1 pre=0 tpre={pre*8u} vicm=1.0
+.param t=500n fast=1 pre=0 tpre={pre*5u} vicm=1.0
 .param l0=0.1125 l1=0.1125 l2=0.1125 l3=0.1125 l4=0.1125 l5=-0.075 l6=0.00625 l7=0.1125 l8=0.45 l9=-0.3
 .param l10=0.025 l11=-0.45 l12=-0.1125 l13=0.075 l14=-0.00625 l15=-0.1125 l16=-0.45 l17=0.3 l18=-0.025 l19=0.45
 
@@ -28,9 +28,9 @@ xshunt inp inn vsig vcm shunt
 * clock and controls
 * The range toggles on the rising clock edge, the worst case for the converter's sample.
 * Each run powers up with the fast bias. In the slow runs the bias falls to its slow setting
-* at 2.5 us while sixteen 2 MS/s periods still run, so that the CMFB reaches its slow-speed
-* level in small steps before the first 200 kS/s period.
-vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 16)
+* at 2.5 us and five more 2 MS/s periods run, so that the CMFB reaches its slow-speed level in
+* small steps before the first 200 kS/s period.
+vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 10)
 vclk clk_d clk_pre pulse(0 {vddd} {tpre+t/2-0.5n} 1n 1n {t/2-1n} {t})
 vrange range_d 0 pwl(0 0 200n {vddd}
 + {tpre+8*t+t/2-0.5n} {vddd} {tpre+8*t+t/2+0.5n} 0
@@ -58,14 +58,14 @@ tran 1n 10.4u 0 10n uic
 rusage time
 wrdata function_fast.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
-* run 200 kS/s: 16 conditioning periods at 2 MS/s, 1 warm-up conversion, then x8 at two levels
+* run 200 kS/s: 10 conditioning periods at 2 MS/s, 1 warm-up conversion, then x8 at two levels
 * The 200 kS/s conversions agree within microvolts from the first one after conditioning.
 alterparam t=5u
 alterparam fast=0
 alterparam pre=1
 alterparam l2=-0.075
 reset
-tran 1n 25.65u 0 20n uic
+tran 1n 22.65u 0 20n uic
 rusage time
 wrdata function_slow.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 .endc

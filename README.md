@@ -126,7 +126,7 @@ from run A and from the loop runs, with up to eight runs sharing the machine's e
 
 | Bench | What one run simulates | Runs in CI | CPU time of all runs |
 |---|---|---|---|
-| function | 20 conversions at 2 MS/s, then 16 conditioning periods and 3 conversions at 200 kS/s | 8, and 2 for the S5 fault | 34 min, and 9 min |
+| function | 20 conversions at 2 MS/s, then 10 conditioning periods and 3 conversions at 200 kS/s | 8, and 2 for the S5 fault | 31 min, and 8 min |
 | settle | four records of 8 conversions, two with a tenfold amplify phase | 4 | 8 min |
 | thd | 80 conversions at 2 MS/s | 2 | 15 min |
 | offset | 10 conversions at 2 MS/s, 6 conditioning periods and 5 conversions at 200 kS/s, one record | 30 | 67 min |
