@@ -100,7 +100,10 @@ Rows of the project's own, which hold figures that the plan sets for the blocks:
 | Bias current spread | at most 15 % | 11.5 to 20.3 % | ss_hot | E | open |
 | Boot-switch stress over the kit's ratings | at most 0 V | -0.247 to 0.053 V | tt | E | open |
 
-The runs, each `signoff sim CONFIG BENCH...` with a copy of the configuration:
+The closing `.ci/run` (the whole `signoff run` of both configurations, in a fresh clone of
+commit ba66e45) gave the same figure for every row, except that function ran there with ten
+conditioning periods, which moved no extreme. The runs, each `signoff sim CONFIG BENCH...` with
+a copy of the configuration:
 
 | Run | Benches | Configuration |
 |---|---|---|
@@ -136,7 +139,11 @@ from run A and from the loop runs, with up to eight runs sharing the machine's e
 | noise, clock, boot_stress, bias_start | operating points, .ac and .noise, short transients | 4 each | under 1 min each |
 
 Run A took 140 CPU-minutes (user plus system of every ngspice run) and 31 minutes of wall
-time on eight cores. The CI figure is given with the closing run below.
+time on eight cores. The closing `.ci/run` in a fresh clone with an empty HOME took 186
+CPU-minutes (user plus system, every ngspice run, extraction and check included) and 29
+minutes of wall time on eight cores. The CPU time of the same work varied by about 15%
+between two runs with eight jobs sharing the cores, so the margin under 200 CPU-minutes is
+thin.
 
 ## Running it
 
