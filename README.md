@@ -141,9 +141,8 @@ from run A and from the loop runs, with up to eight runs sharing the machine's e
 Run A took 140 CPU-minutes (user plus system of every ngspice run) and 31 minutes of wall
 time on eight cores. The closing `.ci/run` in a fresh clone with an empty HOME took 186
 CPU-minutes (user plus system, every ngspice run, extraction and check included) and 29
-minutes of wall time on eight cores. The CPU time of the same work varied by about 15%
-between two runs with eight jobs sharing the cores, so the margin under 200 CPU-minutes is
-thin.
+minutes of wall time on eight cores. Two earlier runs of .ci/run with the same spec benches
+spent 1176 s and 1376 s of wall time on them, so the margin under 200 CPU-minutes is thin.
 
 ## Running it
 
