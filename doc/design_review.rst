@@ -217,7 +217,7 @@ yet, the rule is written into that part's description and the case is held in
        currents spread 8.1 to 11.9 uA.
      - Minor
      - The NMOS boost holds the current-source drains at a third of vcmo from a poly divider.
-       The clock delays are rppd again, sized for the lead and the non-overlap. The bias spread
+       The clock delays are rppd again, sized for the advance and the non-overlap. The bias spread
        (20.3% at ss_hot) is not mended, and every row runs at every corner with it.
      - Rows of the project's own: ota_saturation_margin, clock_advance, clock_nonoverlap and
        bias_spread (open, in ``signoff/pending``).

@@ -12,14 +12,14 @@ Cause
 
 Both delays came from MOS devices held on (a 2 um PMOS and a 0.35 um NMOS) charging 150 fF.
 Their resistance follows mobility and overdrive, so each delay spread by 2.2 to 2.9 times
-between ff_cold and ss_hot, and the lead's spread alone was close to the 3 to 1 window.
+between ff_cold and ss_hot, and the advance's spread alone was close to the 3 to 1 window.
 
 Fix
 ---
 
 The four delay resistors are rppd again: 20 um (about 10 kOhm) for the rising edge of the
-delay node, which sets the lead, and 28 um (about 14 kOhm) for its falling edge, which sets
-the non-overlap. Poly spreads by about 1.26 times over the four corners, so the lead now
+delay node, which sets the advance, and 28 um (about 14 kOhm) for its falling edge, which sets
+the non-overlap. Poly spreads by about 1.26 times over the four corners, so the advance now
 spreads by 1.9 times and the non-overlap by 1.65 times.
 
 ======== ========== ===========
