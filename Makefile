@@ -46,11 +46,14 @@ layout-plot: layout
 	klayout -zz -r layout/plot.py
 
 # Extract the drawn amplifier with the sign-off command and merge the fingers that Magic
-# extracts one by one, which would otherwise triple the devices of every channel transient
+# extracts one by one, which would otherwise triple the devices of every channel transient.
+# The input pair stays in its 5-finger units, each an instance of the schematic with its own
+# mismatch draw.
 .PHONY: extract
 extract: layout netlists pydeps
 	signoff extract signoff/ota.toml ota
-	$(PYTHON) tools/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
+	$(PYTHON) tools/merge_fingers.py --unit inp=5 --unit inn=5 \
+	  build/extracted/ota.spice build/extracted/ota_merged.spice
 
 # Run each block's shortest bench at the crossings outside the sign-off corners. The results,
 # failures too, go to build/crossings/ and are recorded in doc/crossings.rst.

@@ -17,7 +17,11 @@ for line in open(netlist):
     values = dict(field.split("=", 1) for field in fields if "=" in field)
     model = [field for field in fields if "=" not in field][-1]
     number = lambda key: float(values[key].rstrip("u"))
-    if model.startswith("sg13_"):
+    name = fields[0][1:].split("[")[0]
+    if model.startswith("sg13_") and "[" in fields[0]:
+        count = wanted[name][3] + 1 if name in wanted else 1.0
+        wanted[name] = [number("w"), number("l"), float(values["ng"]), count]
+    elif model.startswith("sg13_"):
         wanted[fields[0][1:]] = [number("w"), number("l"), float(values["ng"])]
     elif model == "cap_cmim":
         wanted[fields[0][1:]] = [number("w"), number("l")]

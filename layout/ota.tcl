@@ -1,12 +1,12 @@
 # Amplifier ota layout
 
-# Device sizes. MOS: total width and length (um), fingers. rppd: width and length of one
-# stripe (um), bends. MIM: width and length (um).
+# Device sizes. MOS: width and length (um), fingers, and for an instance array the number of
+# instances. rppd: width and length of one stripe (um), bends. MIM: width and length (um).
 # Main amplifier
 array set size {
     MP0   {240   1    24}
-    MP1   {500   1.25 50}
-    MP2   {500   1.25 50}
+    MP1   {50    1.25 5   10}
+    MP2   {50    1.25 5   10}
     MP3   {120   0.4  12}
     MP4   {120   0.4  12}
     MN3   {200   0.45 20}
@@ -194,11 +194,12 @@ proc rescell {key} {
     return $rescells($name)
 }
 
-# Split a total width into fingers on a 10 nm grid
+# Split a width into fingers on a 10 nm grid, counting the fingers of every instance
 proc sized {key} {
     global size
-    lassign $size($key) w l nf
-    return [list [expr {round(100.0 * $w / $nf) / 100.0}] $l $nf]
+    lassign $size($key) w l nf count
+    if {$count eq ""} {set count 1}
+    return [list [expr {round(100.0 * $w / $nf) / 100.0}] $l [expr {$nf * $count}]]
 }
 
 # Describe a row entry: name, type, finger width, length, fingers, drain, gate, source

@@ -42,13 +42,15 @@ def parse_mos(fields):
     return name, drain, gate, source, bulk, model, parameters
 
 
-def merge(lines):
+def merge(lines, units=None):
     """Lines of the netlist with every group of parallel MOS fingers written as one device.
 
     Fingers are parallel where model, gate, bulk, length and every other parameter agree and
     the drain and source join the same two nets in either order. Widths, fingers, junction
-    areas and perimeters add up, each area staying with its own net.
+    areas and perimeters add up, each area staying with its own net. units maps a gate net to
+    the fingers of one drawn unit, and fingers on that gate are merged unit by unit.
     """
+    units = {net.lower(): count for net, count in (units or {}).items()}
     output = []
     groups = {}
     for line in lines:
@@ -60,13 +62,17 @@ def merge(lines):
         others = tuple(sorted((key, text) for key, text in parameters.items() if key not in SUMMED + ("m",)))
         key = (model.lower(), gate, bulk, frozenset((drain, source)), others)
         group = groups.get(key)
+        fingers = int(round(value(parameters.get("ng", "1"))))
+        unit = units.get(gate.lower())
+        if group is not None and unit and group["ng"] + fingers > unit:
+            group = None
         if group is None:
             group = {"name": name, "drain": drain, "source": source, "others": others, "model": model,
                      "gate": gate, "bulk": bulk, "w": 0.0, "ng": 0, "area": {}, "perimeter": {}}
             groups[key] = group
             output.append(group)
         group["w"] += value(parameters["w"])
-        group["ng"] += int(round(value(parameters.get("ng", "1"))))
+        group["ng"] += fingers
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
             group["area"][net] = group["area"].get(net, 0.0) + value(parameters.get(area, "0"))
             group["perimeter"][net] = group["perimeter"].get(net, 0.0) + value(parameters.get(perimeter, "0"))
@@ -95,7 +101,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
+    parser.add_argument("--unit", action="append", default=[], metavar="NET=FINGERS",
+                        help="merge the fingers on gate NET in drawn units of FINGERS")
     args = parser.parse_args(argv)
+
+    units = {}
+    for item in args.unit:
+        net, _, count = item.partition("=")
+        if not net or not count.isdigit() or int(count) < 1:
+            print(f"merge_fingers: --unit {item!r} is not NET=FINGERS", file=sys.stderr)
+            return 1
+        units[net] = int(count)
 
     try:
         text = args.source.read_text()
@@ -107,7 +123,7 @@ def main(argv=None):
         print(f"merge_fingers: {args.source} has continuation lines, which this script does not read", file=sys.stderr)
         return 1
     try:
-        merged = merge(lines)
+        merged = merge(lines, units)
     except MergeError as error:
         print(f"merge_fingers: {args.source}: {error}", file=sys.stderr)
         return 1

@@ -12,18 +12,18 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=ibmain}
 T {264 uA tail, 24x MPD, 0.19 V margin at ss_hot} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP1 l=1.25u w=500u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP1[9:0] l=1.25u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=yn}
 C {lab_pin.sym} 420 0 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=inp}
-T {L 1.25 um against the 3 nm L sigma, gm 1.46 mS} 340 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP2 l=1.25u w=500u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {10 units of 5 fingers as drawn, L 1.25 um vs 3 nm L sigma} 340 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP2[9:0] l=1.25u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=yp}
 C {lab_pin.sym} 820 0 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l12 lab=inn}
-T {matched to MP1, bulk on vdd} 740 60 0 0 0.2 0.2 {}
+T {matched to MP1, in the same units, bulk on vdd} 740 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP3 l=0.4u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=yn}
 C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=outn}

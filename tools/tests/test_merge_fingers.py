@@ -49,6 +49,17 @@ def test_other_gates_and_lengths_stay_apart():
     assert parameters(merged["X3"])["l"] == "2u"
 
 
+def test_fingers_on_a_unit_gate_merge_unit_by_unit():
+    lines = FINGERS.splitlines()
+    extra = [f"X{index} tail a y vdd sg13_hv_pmos ad=1p pd=4u as=2p ps=8u w=10u l=1u pre_layout=0"
+             for index in range(6, 9)]
+    merged = devices(merge(lines[:3] + extra + lines[3:], {"A": 2}))
+    assert [parameters(merged[name])["ng"] for name in ("X0", "X6", "X8")] == ["2", "2", "1"]
+    assert "X1" not in merged and "X7" not in merged
+    remerged = devices(merge([" ".join(fields) for fields in merged.values()], {"a": 2}))
+    assert sorted(remerged) == sorted(merged)
+
+
 def test_a_shorted_dummy_splits_its_area_between_both_ends():
     dummy = parameters(devices(merge(FINGERS.splitlines()))["X4"])
     assert float(dummy["w"]) == pytest.approx(2e-6)
