@@ -89,7 +89,7 @@ array set size {
     MAD   {10    1    1}
     MAR   {10    1    1}
     MPR   {25    0.5  3}
-    MPC   {3     0.4  1}
+    MPC   {12    0.4  1}
     MRU   {2.5   2    1}
     MRT   {10    2    1}
     MRQ   {2     1    1}

@@ -144,12 +144,12 @@ C {lab_pin.sym} 2420 550 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 2420 520 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2380 520 0 0 {name=l92 lab=vcmo}
 T {pair density, ys is the tail less vcmi - vcmo} 2340 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 520 0 0 {name=MPC l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 520 0 0 {name=MPC l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 490 0 1 {name=l93 lab=ys}
 C {lab_pin.sym} 2820 550 0 1 {name=l94 lab=vcp}
 C {lab_pin.sym} 2820 520 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 2780 520 0 0 {name=l96 lab=vcp}
-T {MP3 density, vcp sits one cascode below ys} 2740 580 0 0 0.2 0.2 {}
+T {a quarter of MP3 density, lifts yp 50 to 90 mV over ys} 2740 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MRU l=2u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l97 lab=vcp}
 C {lab_pin.sym} 20 810 0 1 {name=l98 lab=vss}
