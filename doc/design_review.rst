@@ -138,8 +138,9 @@ yet, the rule is written into that part's description and the case is held in
        and 3.84 mV (x2) against 1.5 mV.
      - Serious
      - Input pair 500/1.25 um, tail 264 uA. NMOS current sources 270/5 um on a fixed gate in
-       parallel with 90/5 um on vcmfb. The breakdown by device group is in the note on the
-       amplifier's offset.
+       parallel with 90/5 um on vcmfb. Each input transistor is shown and extracted as the ten
+       5-finger units it is drawn as, so each unit takes its own length draw. The breakdown by
+       device group is in the note on the amplifier's offset.
      - offset bench, 30 samples, both ranges and both speeds.
    * - L2
      - S5 (about 590 ohm) stores gm Vos R(S5), about 0.85 Vos, on Cf in p1, and the amplifier's

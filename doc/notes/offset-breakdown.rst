@@ -77,3 +77,37 @@ x2          1.09            0.81
 
 Against the first landing (2.63, 3.84, 2.15 and 2.84 mV) the offset fell by a factor of 2.9
 to 3.5.
+
+With the extracted amplifier
+----------------------------
+
+The same run on the extracted amplifier (the CI run on commit ba66e45) gave
+1.25, 1.53, 0.85 and 1.06 mV, so offset_x2 missed its row. Each sample there draws its
+mismatch in the extracted netlist's device order, so its 30 samples are not the schematic's
+30, and one of them alone stood at +4.25 mV (x2).
+
+The kit draws the gate-length deviation (3 nm sigma) once for each instance, whatever its
+width, and the fingers that Magic extracts were merged back into one device for each input
+transistor. The layout, though, draws each input transistor as ten 5-finger units in common
+centroid. The schematic now shows each input transistor as the instance array it is drawn
+as (``MP1[9:0]`` and ``MP2[9:0]``, 50/1.25 um and 5 fingers each), and ``make extract``
+merges the pair's fingers unit by unit (``merge_fingers.py --unit``), so every unit takes its
+own draw in both netlists. Everything else stays merged, because the other groups add little
+offset and every extra device costs transient time.
+
+The operating-point breakdown over 80 seeds at 2 MS/s gave 0.52 mV for the whole amplifier
+as before, 0.37 mV with the pair in its units, and 0.31 mV with the NMOS current sources in
+their 3-finger units as well (not adopted). At 200 kS/s the pair in units gave 0.37 mV.
+
+``signoff sim signoff/caesura.toml offset --corner tt --samples 30`` on the extracted
+amplifier with the pair in units (run F):
+
+=========== =============== ===============
+Range       2 MS/s (mV)     200 kS/s (mV)
+=========== =============== ===============
+x8          0.76            0.65
+x2          0.92            0.80
+=========== =============== ===============
+
+The attempts on offset_x2 were the 0.5 um pair (3.84 mV), the 1.25 um pair (1.09 mV on the
+schematic, 1.53 mV extracted) and the pair in its drawn units (0.92 mV extracted).
