@@ -35,7 +35,7 @@ ron outn vcmo 1k
 
 .options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
-save xswp.gate xswp.bot xswp.top xswp.ctl xswp.casc xswp.pre inp bp p1 p1b vdd
+save xswp.gate xswp.bot xswp.top xswp.ctl xswp.casc xswp.pre xswp.lim xswp.offb inp bp p1 p1b vdd
 tran 0.05n 2.2u 0 0.2n uic
 
 * keep the last two periods, after the boot capacitor has charged
@@ -44,13 +44,16 @@ let zero = 0*v(vdd)
 let worst = -100
 
 * device terminals: drain, gate, source, bulk
-* NMOS bulks are on vss, the n-wells of Mtop and Mlift on top, that of Mctlup on vdd
+* NMOS bulks are on vss, the n-wells of Mtop and Mlift on top, that of Mctlup on vdd.
+* Mpull is switched at its source by ck, with its gate on lim.
 let gate = v(xswp.gate)
 let bot = v(xswp.bot)
 let top = v(xswp.top)
 let ctl = v(xswp.ctl)
 let casc = v(xswp.casc)
 let pre = v(xswp.pre)
+let lim = v(xswp.lim)
+let offb = v(xswp.offb)
 let vin = v(inp)
 let vout = v(bp)
 let ck = v(p1)
@@ -97,8 +100,8 @@ let jn_mbotck = njunction(vin, bot)
 echo "# mbotck: oxide $&ox_mbotck V, gate-bulk without channel $&gb_mbotck V, drain-source $&ds_mbotck V, junction $&jn_mbotck V"
 let worst = big(worst, big(big(ox_mbotck, gb_mbotck), ds_mbotck) - glim)
 let worst = big(worst, jn_mbotck - jlim)
-let ox_mprebot = oxide(bot, ckb, zero)
-let gb_mprebot = nbulk(bot, ckb, zero)
+let ox_mprebot = oxide(bot, offb, zero)
+let gb_mprebot = nbulk(bot, offb, zero)
 let ds_mprebot = channel(bot, zero)
 let jn_mprebot = njunction(bot, zero)
 echo "# mprebot: oxide $&ox_mprebot V, gate-bulk without channel $&gb_mprebot V, drain-source $&ds_mprebot V, junction $&jn_mprebot V"
@@ -118,17 +121,17 @@ let jn_mctlgate = njunction(ctl, bot)
 echo "# mctlgate: oxide $&ox_mctlgate V, gate-bulk without channel $&gb_mctlgate V, drain-source $&ds_mctlgate V, junction $&jn_mctlgate V"
 let worst = big(worst, big(big(ox_mctlgate, gb_mctlgate), ds_mctlgate) - glim)
 let worst = big(worst, jn_mctlgate - jlim)
-let ox_mcasc = oxide(gate, supply, casc)
-let gb_mcasc = nbulk(gate, supply, casc)
+let ox_mcasc = oxide(gate, lim, casc)
+let gb_mcasc = nbulk(gate, lim, casc)
 let ds_mcasc = channel(gate, casc)
 let jn_mcasc = njunction(gate, casc)
 echo "# mcasc: oxide $&ox_mcasc V, gate-bulk without channel $&gb_mcasc V, drain-source $&ds_mcasc V, junction $&jn_mcasc V"
 let worst = big(worst, big(big(ox_mcasc, gb_mcasc), ds_mcasc) - glim)
 let worst = big(worst, jn_mcasc - jlim)
-let ox_mpull = oxide(casc, ckb, zero)
-let gb_mpull = nbulk(casc, ckb, zero)
-let ds_mpull = channel(casc, zero)
-let jn_mpull = njunction(casc, zero)
+let ox_mpull = oxide(casc, lim, ck)
+let gb_mpull = nbulk(casc, lim, ck)
+let ds_mpull = channel(casc, ck)
+let jn_mpull = njunction(casc, ck)
 echo "# mpull: oxide $&ox_mpull V, gate-bulk without channel $&gb_mpull V, drain-source $&ds_mpull V, junction $&jn_mpull V"
 let worst = big(worst, big(big(ox_mpull, gb_mpull), ds_mpull) - glim)
 let worst = big(worst, jn_mpull - jlim)
@@ -140,6 +143,20 @@ let jn_mdio = njunction(supply, pre)
 echo "# mdio: oxide $&ox_mdio V, gate-bulk without channel $&gb_mdio V, drain-source $&ds_mdio V, junction $&jn_mdio V"
 let worst = big(worst, big(big(ox_mdio, gb_mdio), ds_mdio) - glim)
 let worst = big(worst, jn_mdio - jlim)
+let ox_mdiolim = oxide(supply, supply, lim)
+let gb_mdiolim = nbulk(supply, supply, lim)
+let ds_mdiolim = channel(supply, lim)
+let jn_mdiolim = njunction(supply, lim)
+echo "# mdiolim: oxide $&ox_mdiolim V, gate-bulk without channel $&gb_mdiolim V, drain-source $&ds_mdiolim V, junction $&jn_mdiolim V"
+let worst = big(worst, big(big(ox_mdiolim, gb_mdiolim), ds_mdiolim) - glim)
+let worst = big(worst, jn_mdiolim - jlim)
+let ox_mlimb = oxide(ckb, lim, offb)
+let gb_mlimb = nbulk(ckb, lim, offb)
+let ds_mlimb = channel(ckb, offb)
+let jn_mlimb = njunction(ckb, offb)
+echo "# mlimb: oxide $&ox_mlimb V, gate-bulk without channel $&gb_mlimb V, drain-source $&ds_mlimb V, junction $&jn_mlimb V"
+let worst = big(worst, big(big(ox_mlimb, gb_mlimb), ds_mlimb) - glim)
+let worst = big(worst, jn_mlimb - jlim)
 
 * PMOS, n-well on top or vdd
 let ox_mtop = oxide(pre, gate, top)
@@ -156,10 +173,10 @@ let jn_mlift = big(pjunction(gate, top, top), vecmax(keep*top))
 echo "# mlift: oxide $&ox_mlift V, gate-well without channel $&gb_mlift V, drain-source $&ds_mlift V, junction or n-well $&jn_mlift V"
 let worst = big(worst, big(big(ox_mlift, gb_mlift), ds_mlift) - glim)
 let worst = big(worst, jn_mlift - jlim)
-let ox_mctlup = oxide(ctl, ck, supply)
-let gb_mctlup = pbulk(ctl, ck, supply, supply)
-let ds_mctlup = channel(ctl, supply)
-let jn_mctlup = big(pjunction(ctl, supply, supply), vecmax(keep*supply))
+let ox_mctlup = oxide(ctl, ck, lim)
+let gb_mctlup = pbulk(ctl, ck, lim, supply)
+let ds_mctlup = channel(ctl, lim)
+let jn_mctlup = big(pjunction(ctl, lim, supply), vecmax(keep*supply))
 echo "# mctlup: oxide $&ox_mctlup V, gate-well without channel $&gb_mctlup V, drain-source $&ds_mctlup V, junction or n-well $&jn_mctlup V"
 let worst = big(worst, big(big(ox_mctlup, gb_mctlup), ds_mctlup) - glim)
 let worst = big(worst, jn_mctlup - jlim)

@@ -41,12 +41,12 @@ C {lab_pin.sym} -20 20 0 0 {name=l22 lab=gate}
 C {lab_pin.sym} 20 50 0 1 {name=l23 lab=pre}
 C {lab_pin.sym} 20 20 0 1 {name=l24 lab=top}
 T {well on top, off when gate is boosted, charges top to pre} 60 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 170 0 0 {name=Mprebot l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 170 0 0 {name=Mprebot l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 140 0 1 {name=l25 lab=bot}
-C {lab_pin.sym} -20 170 0 0 {name=l26 lab=ckb}
+C {lab_pin.sym} -20 170 0 0 {name=l26 lab=offb}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 170 0 1 {name=l28 lab=vss}
-T {bot falls with the gate, so top never sits a full boot level above it} 60 160 0 0 0.2 0.2 {}
+T {bot falls with the gate; 6 um, as offb is one Vth low} 60 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=Mdio l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} -20 320 0 0 {name=l61 lab=vdd}
@@ -61,11 +61,11 @@ C {lab_pin.sym} 520 50 0 1 {name=l31 lab=gate}
 C {lab_pin.sym} 520 20 0 1 {name=l32 lab=top}
 T {gate rise within a few ns} 560 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 170 0 0 {name=Mctlup l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 140 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 520 140 0 1 {name=l33 lab=lim}
 C {lab_pin.sym} 480 170 0 0 {name=l34 lab=ck}
 C {lab_pin.sym} 520 200 0 1 {name=l35 lab=ctl}
 C {lab_pin.sym} 520 170 0 1 {name=l36 lab=vdd}
-T {holds Mlift off} 560 160 0 0 0.2 0.2 {}
+T {holds Mlift off; from lim, ctl stays under vdd} 560 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 320 0 0 {name=Mctlck l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 290 0 1 {name=l37 lab=ctl}
 C {lab_pin.sym} 480 320 0 0 {name=l38 lab=ck}
@@ -79,15 +79,32 @@ C {lab_pin.sym} 520 500 0 1 {name=l43 lab=bot}
 C {lab_pin.sym} 520 470 0 1 {name=l44 lab=vss}
 T {holds ctl at bot at high in} 560 460 0 0 0.2 0.2 {}
 T {gate pull-down} 900 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 20 0 0 {name=Mcasc l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 20 0 0 {name=Mcasc l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -10 0 1 {name=l45 lab=gate}
-C {lab_pin.sym} 980 20 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 980 20 0 0 {name=l46 lab=lim}
 C {lab_pin.sym} 1020 50 0 1 {name=l47 lab=casc}
 C {lab_pin.sym} 1020 20 0 1 {name=l48 lab=vss}
-T {keeps Vds of Mpull under vdd} 1060 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 170 0 0 {name=Mpull l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {keeps Vds of Mpull under vdd; on lim, so a dip of gate stays in the rating; 4 um for the lower drive} 1060 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 170 0 0 {name=Mpull l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 140 0 1 {name=l49 lab=casc}
-C {lab_pin.sym} 980 170 0 0 {name=l50 lab=ckb}
-C {lab_pin.sym} 1020 200 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 980 170 0 0 {name=l50 lab=lim}
+C {lab_pin.sym} 1020 200 0 1 {name=l51 lab=ck}
 C {lab_pin.sym} 1020 170 0 1 {name=l52 lab=vss}
-T {turn-off in about 1 ns} 1060 160 0 0 0.2 0.2 {}
+T {switched at its source by ck, so its gate sees no clock edge; 4 um, turn-off within 0.6 ns} 1060 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 620 0 0 {name=Mlimb l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 590 0 1 {name=l64 lab=ckb}
+C {lab_pin.sym} -20 620 0 0 {name=l65 lab=lim}
+C {lab_pin.sym} 20 650 0 1 {name=l66 lab=offb}
+C {lab_pin.sym} 20 620 0 1 {name=l67 lab=vss}
+T {offb rises only to lim - Vth, so the overshoot of ckb stops here} 60 610 0 0 0.2 0.2 {}
+T {limited levels} 900 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 320 0 0 {name=Mdiolim l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 290 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 980 320 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 1020 350 0 1 {name=l70 lab=lim}
+C {lab_pin.sym} 1020 320 0 1 {name=l71 lab=vss}
+T {lim at vdd - Vth, the high level of ctl and the gate of the pull-downs} 1060 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=Clim model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 1 {name=l72 lab=lim}
+C {lab_pin.sym} 1000 530 0 1 {name=l73 lab=vss}
+T {0.15 pF, holds lim against the kicks of Mcasc and Mpull} 1030 490 0 0 0.2 0.2 {}
