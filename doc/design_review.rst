@@ -178,11 +178,12 @@ yet, the rule is written into that part's description and the case is held in
        substrate at ff_cold, and the check looked only at gate-source, gate-drain and
        drain-source.
      - Serious
-     - Every terminal pair is checked against the kit's ratings, with gate to bulk counted only
-       where no channel shields the oxide. The switch boots from one threshold below vdd. The
-       gate node, the bottom plate and casc still dip 30 to 50 mV below ground at turn-off at
-       tt and ff_cold, so the row stays open.
-     - boot_stress bench, row boot_switch_stress (open, in ``signoff/pending``).
+     - Every terminal pair of both switches is checked against the kit's ratings, with gate to
+       bulk counted only where no channel shields the oxide. The switch boots from one
+       threshold below vdd. Its control levels (ctl, the gate of Mcasc and Mpull, the drive of
+       Mprebot) now stay one threshold below vdd too, so the clock generator's edge kicks and
+       ctl's own fall no longer push a pair past the rail at turn-on.
+     - boot_stress bench at both ends of the input common mode, row boot_switch_stress.
    * - L7
      - The wake bench judged from 16.25 periods after pd falls.
      - Minor
@@ -217,8 +218,10 @@ yet, the rule is written into that part's description and the case is held in
        0.053 V at 200 kS/s, the advanced phases lead by 0.86 ns at ff_cold, and the bias
        currents spread 8.1 to 11.9 uA.
      - Minor
-     - The NMOS boost holds the current-source drains at a third of vcmo from a poly divider.
-       The clock delays are rppd again, sized for the advance and the non-overlap. The bias spread
-       (20.3% at ss_hot) is not mended, and every row runs at every corner with it.
+     - The NMOS boost holds the current-source drains at a third of vcmo from a poly divider,
+       and the PMOS boost lifts the PMOS cascodes' sources 50 to 90 mV above the pair's
+       replica. The clock delays are rppd again, sized for the advance and the non-overlap.
+       The bias core puts a vbe and a difference of vbe over rppd, so its current goes as 1/R
+       and is nearly flat in temperature.
      - Rows of the project's own: ota_saturation_margin, clock_advance, clock_nonoverlap and
-       bias_spread (open, in ``signoff/pending``).
+       bias_spread, and the crossings.
