@@ -35,7 +35,8 @@ ron outn vcmo 1k
 
 .options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
-save xswp.gate xswp.bot xswp.top xswp.ctl xswp.casc xswp.pre xswp.lim xswp.offb inp bp p1 p1b vdd
+save xswp.gate xswp.bot xswp.top xswp.ctl xswp.casc xswp.pre xswp.lim xswp.offb inp bp
++ xswn.gate xswn.bot xswn.top xswn.ctl xswn.casc xswn.pre xswn.lim xswn.offb inn bn p1 p1b vdd
 tran 0.05n 2.2u 0 0.2n uic
 
 * keep the last two periods, after the boot capacitor has charged
@@ -43,27 +44,14 @@ let keep = time ge 1.2u
 let zero = 0*v(vdd)
 let worst = -100
 
-* device terminals: drain, gate, source, bulk
-* NMOS bulks are on vss, the n-wells of Mtop and Mlift on top, that of Mctlup on vdd.
-* Mpull is switched at its source by ck, with its gate on lim.
-let gate = v(xswp.gate)
-let bot = v(xswp.bot)
-let top = v(xswp.top)
-let ctl = v(xswp.ctl)
-let casc = v(xswp.casc)
-let pre = v(xswp.pre)
-let lim = v(xswp.lim)
-let offb = v(xswp.offb)
-let vin = v(inp)
-let vout = v(bp)
 let ck = v(p1)
 let ckb = v(p1b)
 let supply = v(vdd)
 
-* The switch on the higher input is the one stressed. Gate oxide and drain-source pairs are
-* held to the kit's 3.3 V, or to the corner's supply where that is higher (3.6 V at ff_cold),
-* junctions and n-wells to 12 V. Gate to bulk counts only while no channel shields the
-* oxide, that is with both gate-source and gate-drain under 0.5 V.
+* Gate oxide and drain-source pairs are held to the kit's 3.3 V, or to the corner's supply
+* where that is higher (3.6 V at ff_cold), junctions and n-wells to 12 V. Gate to bulk counts
+* only while no channel shields the oxide, that is with both gate-source and gate-drain under
+* 0.5 V.
 let glim = vecmax(supply)
 let glim = (glim + 3.3 + abs(glim - 3.3))/2
 let jlim = 12
@@ -78,108 +66,126 @@ define njunction(d, s) vecmax(keep*big(d, s))
 define pbulk(d, g, s, w) vecmax(keep*((g - s) gt -vinversion)*((g - d) gt -vinversion)*abs(w - g))
 define pjunction(d, s, w) vecmax(keep*(w - (d + s - abs(d - s))/2))
 
-* NMOS, bulk on vss
-let ox_msw = oxide(vin, gate, vout)
-let gb_msw = nbulk(vin, gate, vout)
-let ds_msw = channel(vin, vout)
-let jn_msw = njunction(vin, vout)
-echo "# msw: oxide $&ox_msw V, gate-bulk without channel $&gb_msw V, drain-source $&ds_msw V, junction $&jn_msw V"
-let worst = big(worst, big(big(ox_msw, gb_msw), ds_msw) - glim)
-let worst = big(worst, jn_msw - jlim)
-let ox_mbot = oxide(vin, gate, bot)
-let gb_mbot = nbulk(vin, gate, bot)
-let ds_mbot = channel(vin, bot)
-let jn_mbot = njunction(vin, bot)
-echo "# mbot: oxide $&ox_mbot V, gate-bulk without channel $&gb_mbot V, drain-source $&ds_mbot V, junction $&jn_mbot V"
-let worst = big(worst, big(big(ox_mbot, gb_mbot), ds_mbot) - glim)
-let worst = big(worst, jn_mbot - jlim)
-let ox_mbotck = oxide(vin, ck, bot)
-let gb_mbotck = nbulk(vin, ck, bot)
-let ds_mbotck = channel(vin, bot)
-let jn_mbotck = njunction(vin, bot)
-echo "# mbotck: oxide $&ox_mbotck V, gate-bulk without channel $&gb_mbotck V, drain-source $&ds_mbotck V, junction $&jn_mbotck V"
-let worst = big(worst, big(big(ox_mbotck, gb_mbotck), ds_mbotck) - glim)
-let worst = big(worst, jn_mbotck - jlim)
-let ox_mprebot = oxide(bot, offb, zero)
-let gb_mprebot = nbulk(bot, offb, zero)
-let ds_mprebot = channel(bot, zero)
-let jn_mprebot = njunction(bot, zero)
-echo "# mprebot: oxide $&ox_mprebot V, gate-bulk without channel $&gb_mprebot V, drain-source $&ds_mprebot V, junction $&jn_mprebot V"
-let worst = big(worst, big(big(ox_mprebot, gb_mprebot), ds_mprebot) - glim)
-let worst = big(worst, jn_mprebot - jlim)
-let ox_mctlck = oxide(ctl, ck, bot)
-let gb_mctlck = nbulk(ctl, ck, bot)
-let ds_mctlck = channel(ctl, bot)
-let jn_mctlck = njunction(ctl, bot)
-echo "# mctlck: oxide $&ox_mctlck V, gate-bulk without channel $&gb_mctlck V, drain-source $&ds_mctlck V, junction $&jn_mctlck V"
-let worst = big(worst, big(big(ox_mctlck, gb_mctlck), ds_mctlck) - glim)
-let worst = big(worst, jn_mctlck - jlim)
-let ox_mctlgate = oxide(ctl, gate, bot)
-let gb_mctlgate = nbulk(ctl, gate, bot)
-let ds_mctlgate = channel(ctl, bot)
-let jn_mctlgate = njunction(ctl, bot)
-echo "# mctlgate: oxide $&ox_mctlgate V, gate-bulk without channel $&gb_mctlgate V, drain-source $&ds_mctlgate V, junction $&jn_mctlgate V"
-let worst = big(worst, big(big(ox_mctlgate, gb_mctlgate), ds_mctlgate) - glim)
-let worst = big(worst, jn_mctlgate - jlim)
-let ox_mcasc = oxide(gate, lim, casc)
-let gb_mcasc = nbulk(gate, lim, casc)
-let ds_mcasc = channel(gate, casc)
-let jn_mcasc = njunction(gate, casc)
-echo "# mcasc: oxide $&ox_mcasc V, gate-bulk without channel $&gb_mcasc V, drain-source $&ds_mcasc V, junction $&jn_mcasc V"
-let worst = big(worst, big(big(ox_mcasc, gb_mcasc), ds_mcasc) - glim)
-let worst = big(worst, jn_mcasc - jlim)
-let ox_mpull = oxide(casc, lim, ck)
-let gb_mpull = nbulk(casc, lim, ck)
-let ds_mpull = channel(casc, ck)
-let jn_mpull = njunction(casc, ck)
-echo "# mpull: oxide $&ox_mpull V, gate-bulk without channel $&gb_mpull V, drain-source $&ds_mpull V, junction $&jn_mpull V"
-let worst = big(worst, big(big(ox_mpull, gb_mpull), ds_mpull) - glim)
-let worst = big(worst, jn_mpull - jlim)
+* check both switches, each at its own input
+foreach side p n
+  * device terminals: drain, gate, source, bulk
+  * NMOS bulks are on vss, the n-wells of Mtop and Mlift on top, that of Mctlup on vdd.
+  * Mpull is switched at its source by ck, with its gate on lim.
+  let gate = v(xsw{$side}.gate)
+  let bot = v(xsw{$side}.bot)
+  let top = v(xsw{$side}.top)
+  let ctl = v(xsw{$side}.ctl)
+  let casc = v(xsw{$side}.casc)
+  let pre = v(xsw{$side}.pre)
+  let lim = v(xsw{$side}.lim)
+  let offb = v(xsw{$side}.offb)
+  let vin = v(in{$side})
+  let vout = v(b{$side})
 
-let ox_mdio = oxide(supply, supply, pre)
-let gb_mdio = nbulk(supply, supply, pre)
-let ds_mdio = channel(supply, pre)
-let jn_mdio = njunction(supply, pre)
-echo "# mdio: oxide $&ox_mdio V, gate-bulk without channel $&gb_mdio V, drain-source $&ds_mdio V, junction $&jn_mdio V"
-let worst = big(worst, big(big(ox_mdio, gb_mdio), ds_mdio) - glim)
-let worst = big(worst, jn_mdio - jlim)
-let ox_mdiolim = oxide(supply, supply, lim)
-let gb_mdiolim = nbulk(supply, supply, lim)
-let ds_mdiolim = channel(supply, lim)
-let jn_mdiolim = njunction(supply, lim)
-echo "# mdiolim: oxide $&ox_mdiolim V, gate-bulk without channel $&gb_mdiolim V, drain-source $&ds_mdiolim V, junction $&jn_mdiolim V"
-let worst = big(worst, big(big(ox_mdiolim, gb_mdiolim), ds_mdiolim) - glim)
-let worst = big(worst, jn_mdiolim - jlim)
-let ox_mlimb = oxide(ckb, lim, offb)
-let gb_mlimb = nbulk(ckb, lim, offb)
-let ds_mlimb = channel(ckb, offb)
-let jn_mlimb = njunction(ckb, offb)
-echo "# mlimb: oxide $&ox_mlimb V, gate-bulk without channel $&gb_mlimb V, drain-source $&ds_mlimb V, junction $&jn_mlimb V"
-let worst = big(worst, big(big(ox_mlimb, gb_mlimb), ds_mlimb) - glim)
-let worst = big(worst, jn_mlimb - jlim)
+  * NMOS, bulk on vss
+  let ox_msw = oxide(vin, gate, vout)
+  let gb_msw = nbulk(vin, gate, vout)
+  let ds_msw = channel(vin, vout)
+  let jn_msw = njunction(vin, vout)
+  echo "# $side msw: oxide $&ox_msw V, gate-bulk without channel $&gb_msw V, drain-source $&ds_msw V, junction $&jn_msw V"
+  let worst = big(worst, big(big(ox_msw, gb_msw), ds_msw) - glim)
+  let worst = big(worst, jn_msw - jlim)
+  let ox_mbot = oxide(vin, gate, bot)
+  let gb_mbot = nbulk(vin, gate, bot)
+  let ds_mbot = channel(vin, bot)
+  let jn_mbot = njunction(vin, bot)
+  echo "# $side mbot: oxide $&ox_mbot V, gate-bulk without channel $&gb_mbot V, drain-source $&ds_mbot V, junction $&jn_mbot V"
+  let worst = big(worst, big(big(ox_mbot, gb_mbot), ds_mbot) - glim)
+  let worst = big(worst, jn_mbot - jlim)
+  let ox_mbotck = oxide(vin, ck, bot)
+  let gb_mbotck = nbulk(vin, ck, bot)
+  let ds_mbotck = channel(vin, bot)
+  let jn_mbotck = njunction(vin, bot)
+  echo "# $side mbotck: oxide $&ox_mbotck V, gate-bulk without channel $&gb_mbotck V, drain-source $&ds_mbotck V, junction $&jn_mbotck V"
+  let worst = big(worst, big(big(ox_mbotck, gb_mbotck), ds_mbotck) - glim)
+  let worst = big(worst, jn_mbotck - jlim)
+  let ox_mprebot = oxide(bot, offb, zero)
+  let gb_mprebot = nbulk(bot, offb, zero)
+  let ds_mprebot = channel(bot, zero)
+  let jn_mprebot = njunction(bot, zero)
+  echo "# $side mprebot: oxide $&ox_mprebot V, gate-bulk without channel $&gb_mprebot V, drain-source $&ds_mprebot V, junction $&jn_mprebot V"
+  let worst = big(worst, big(big(ox_mprebot, gb_mprebot), ds_mprebot) - glim)
+  let worst = big(worst, jn_mprebot - jlim)
+  let ox_mctlck = oxide(ctl, ck, bot)
+  let gb_mctlck = nbulk(ctl, ck, bot)
+  let ds_mctlck = channel(ctl, bot)
+  let jn_mctlck = njunction(ctl, bot)
+  echo "# $side mctlck: oxide $&ox_mctlck V, gate-bulk without channel $&gb_mctlck V, drain-source $&ds_mctlck V, junction $&jn_mctlck V"
+  let worst = big(worst, big(big(ox_mctlck, gb_mctlck), ds_mctlck) - glim)
+  let worst = big(worst, jn_mctlck - jlim)
+  let ox_mctlgate = oxide(ctl, gate, bot)
+  let gb_mctlgate = nbulk(ctl, gate, bot)
+  let ds_mctlgate = channel(ctl, bot)
+  let jn_mctlgate = njunction(ctl, bot)
+  echo "# $side mctlgate: oxide $&ox_mctlgate V, gate-bulk without channel $&gb_mctlgate V, drain-source $&ds_mctlgate V, junction $&jn_mctlgate V"
+  let worst = big(worst, big(big(ox_mctlgate, gb_mctlgate), ds_mctlgate) - glim)
+  let worst = big(worst, jn_mctlgate - jlim)
+  let ox_mcasc = oxide(gate, lim, casc)
+  let gb_mcasc = nbulk(gate, lim, casc)
+  let ds_mcasc = channel(gate, casc)
+  let jn_mcasc = njunction(gate, casc)
+  echo "# $side mcasc: oxide $&ox_mcasc V, gate-bulk without channel $&gb_mcasc V, drain-source $&ds_mcasc V, junction $&jn_mcasc V"
+  let worst = big(worst, big(big(ox_mcasc, gb_mcasc), ds_mcasc) - glim)
+  let worst = big(worst, jn_mcasc - jlim)
+  let ox_mpull = oxide(casc, lim, ck)
+  let gb_mpull = nbulk(casc, lim, ck)
+  let ds_mpull = channel(casc, ck)
+  let jn_mpull = njunction(casc, ck)
+  echo "# $side mpull: oxide $&ox_mpull V, gate-bulk without channel $&gb_mpull V, drain-source $&ds_mpull V, junction $&jn_mpull V"
+  let worst = big(worst, big(big(ox_mpull, gb_mpull), ds_mpull) - glim)
+  let worst = big(worst, jn_mpull - jlim)
 
-* PMOS, n-well on top or vdd
-let ox_mtop = oxide(pre, gate, top)
-let gb_mtop = pbulk(pre, gate, top, top)
-let ds_mtop = channel(pre, top)
-let jn_mtop = big(pjunction(pre, top, top), vecmax(keep*top))
-echo "# mtop: oxide $&ox_mtop V, gate-well without channel $&gb_mtop V, drain-source $&ds_mtop V, junction or n-well $&jn_mtop V"
-let worst = big(worst, big(big(ox_mtop, gb_mtop), ds_mtop) - glim)
-let worst = big(worst, jn_mtop - jlim)
-let ox_mlift = oxide(gate, ctl, top)
-let gb_mlift = pbulk(gate, ctl, top, top)
-let ds_mlift = channel(gate, top)
-let jn_mlift = big(pjunction(gate, top, top), vecmax(keep*top))
-echo "# mlift: oxide $&ox_mlift V, gate-well without channel $&gb_mlift V, drain-source $&ds_mlift V, junction or n-well $&jn_mlift V"
-let worst = big(worst, big(big(ox_mlift, gb_mlift), ds_mlift) - glim)
-let worst = big(worst, jn_mlift - jlim)
-let ox_mctlup = oxide(ctl, ck, lim)
-let gb_mctlup = pbulk(ctl, ck, lim, supply)
-let ds_mctlup = channel(ctl, lim)
-let jn_mctlup = big(pjunction(ctl, lim, supply), vecmax(keep*supply))
-echo "# mctlup: oxide $&ox_mctlup V, gate-well without channel $&gb_mctlup V, drain-source $&ds_mctlup V, junction or n-well $&jn_mctlup V"
-let worst = big(worst, big(big(ox_mctlup, gb_mctlup), ds_mctlup) - glim)
-let worst = big(worst, jn_mctlup - jlim)
+  let ox_mdio = oxide(supply, supply, pre)
+  let gb_mdio = nbulk(supply, supply, pre)
+  let ds_mdio = channel(supply, pre)
+  let jn_mdio = njunction(supply, pre)
+  echo "# $side mdio: oxide $&ox_mdio V, gate-bulk without channel $&gb_mdio V, drain-source $&ds_mdio V, junction $&jn_mdio V"
+  let worst = big(worst, big(big(ox_mdio, gb_mdio), ds_mdio) - glim)
+  let worst = big(worst, jn_mdio - jlim)
+  let ox_mdiolim = oxide(supply, supply, lim)
+  let gb_mdiolim = nbulk(supply, supply, lim)
+  let ds_mdiolim = channel(supply, lim)
+  let jn_mdiolim = njunction(supply, lim)
+  echo "# $side mdiolim: oxide $&ox_mdiolim V, gate-bulk without channel $&gb_mdiolim V, drain-source $&ds_mdiolim V, junction $&jn_mdiolim V"
+  let worst = big(worst, big(big(ox_mdiolim, gb_mdiolim), ds_mdiolim) - glim)
+  let worst = big(worst, jn_mdiolim - jlim)
+  let ox_mlimb = oxide(ckb, lim, offb)
+  let gb_mlimb = nbulk(ckb, lim, offb)
+  let ds_mlimb = channel(ckb, offb)
+  let jn_mlimb = njunction(ckb, offb)
+  echo "# $side mlimb: oxide $&ox_mlimb V, gate-bulk without channel $&gb_mlimb V, drain-source $&ds_mlimb V, junction $&jn_mlimb V"
+  let worst = big(worst, big(big(ox_mlimb, gb_mlimb), ds_mlimb) - glim)
+  let worst = big(worst, jn_mlimb - jlim)
+
+  * PMOS, n-well on top or vdd
+  let ox_mtop = oxide(pre, gate, top)
+  let gb_mtop = pbulk(pre, gate, top, top)
+  let ds_mtop = channel(pre, top)
+  let jn_mtop = big(pjunction(pre, top, top), vecmax(keep*top))
+  echo "# $side mtop: oxide $&ox_mtop V, gate-well without channel $&gb_mtop V, drain-source $&ds_mtop V, junction or n-well $&jn_mtop V"
+  let worst = big(worst, big(big(ox_mtop, gb_mtop), ds_mtop) - glim)
+  let worst = big(worst, jn_mtop - jlim)
+  let ox_mlift = oxide(gate, ctl, top)
+  let gb_mlift = pbulk(gate, ctl, top, top)
+  let ds_mlift = channel(gate, top)
+  let jn_mlift = big(pjunction(gate, top, top), vecmax(keep*top))
+  echo "# $side mlift: oxide $&ox_mlift V, gate-well without channel $&gb_mlift V, drain-source $&ds_mlift V, junction or n-well $&jn_mlift V"
+  let worst = big(worst, big(big(ox_mlift, gb_mlift), ds_mlift) - glim)
+  let worst = big(worst, jn_mlift - jlim)
+  let ox_mctlup = oxide(ctl, ck, lim)
+  let gb_mctlup = pbulk(ctl, ck, lim, supply)
+  let ds_mctlup = channel(ctl, lim)
+  let jn_mctlup = big(pjunction(ctl, lim, supply), vecmax(keep*supply))
+  echo "# $side mctlup: oxide $&ox_mctlup V, gate-well without channel $&gb_mctlup V, drain-source $&ds_mctlup V, junction or n-well $&jn_mctlup V"
+  let worst = big(worst, big(big(ox_mctlup, gb_mctlup), ds_mctlup) - glim)
+  let worst = big(worst, jn_mctlup - jlim)
+
+end
 
 echo "overstress_v = $&worst"
 .endc
