@@ -52,19 +52,19 @@ let supply = v(vdd)
 * where that is higher (3.6 V at ff_cold), junctions and n-wells to 12 V. Gate to bulk counts
 * only while no channel shields the oxide, that is with both gate-source and gate-drain under
 * 0.5 V.
-let glim = vecmax(supply)
-let glim = (glim + 3.3 + abs(glim - 3.3))/2
 let jlim = 12
 let vinversion = 0.5
 
-* stress of each pair, as the larger of two vectors: (a + b + abs(a - b))/2
-define big(a, b) (a + b + abs(a - b))/2
+* Take the larger of two vectors by selection, not as (a + b + abs(a - b))/2, whose rounding
+* can leave a pair that sits exactly at its limit a few 1e-15 V over it
+define big(a, b) (a ge b)*a + (a lt b)*b
 define oxide(d, g, s) vecmax(keep*big(abs(g - s), abs(g - d)))
 define channel(d, s) vecmax(keep*abs(d - s))
 define nbulk(d, g, s) vecmax(keep*((g - s) lt vinversion)*((g - d) lt vinversion)*abs(g))
 define njunction(d, s) vecmax(keep*big(d, s))
 define pbulk(d, g, s, w) vecmax(keep*((g - s) gt -vinversion)*((g - d) gt -vinversion)*abs(w - g))
 define pjunction(d, s, w) vecmax(keep*(w - (d + s - abs(d - s))/2))
+let glim = big(vecmax(supply), 3.3)
 
 * check both switches, each at its own input
 foreach side p n

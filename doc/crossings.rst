@@ -21,49 +21,54 @@ ss_hot_mim_low ss      3.0 V  125 C  bcs (0.9x)  the worst case of sampled kT/C
 Results
 -------
 
-The figures come from two runs of ``signoff sim benches/crossings.toml`` on 2026-12-22, one
-with bias_start, clock, boot_stress and settle, one with ota_loop and noise. The amplifier is
-its extracted layout with merged fingers, and every other block is its schematic. The rows
-named are the channel's rows, and the row limits are the specification's or the project's own.
+The figures come from ``signoff sim benches/crossings.toml`` on 2026-12-22, after the changes
+to the bias core, the PMOS cascodes' reference and the boot switch. ota_loop, noise and
+bias_start ran on commit 7dd3cbb, settle and clock on commit e0bcfcd, and boot_stress at both
+ends of the input common mode with the exact maximum of its testbench, just after e0bcfcd.
+The boot switch change does not touch the first three benches. The amplifier is its extracted
+layout, and every other block is its schematic. The rows named are the channel's rows, and
+the row limits are the specification's or the project's own.
 
 =========== ========================= ========================== ===============================
 Bench       Figure                    Worst, where               Row
 =========== ========================= ========================== ===============================
-settle      error_x8_pct_fs           0.00023 at ss_hot_mim_low  met (0.05)
-settle      error_x2_pct_fs           0.000068 at ss_hot_mim_low met (0.05)
-ota_loop    dc_gain_db                116.8 at ff_hot_hv         met (90)
-ota_loop    pm_deg                    84.6 at ss_hot_mim_low     met (60)
+settle      error_x8_pct_fs           0.00096 at ss_hot_mim_low  met (0.05)
+settle      error_x2_pct_fs           0.000090 at ss_hot_mim_low met (0.05)
+ota_loop    dc_gain_db                114.2 at ff_hot_hv         met (90)
+ota_loop    pm_deg                    85.0 at ss_hot_mim_low     met (60)
 ota_loop    cm_pm_deg                 85.9 at ss_cold_hv         met (45)
-ota_loop    boost_pm_deg              57.7 at ss_cold_hv         met (45)
-ota_loop    sat_margin_v              0.079 at ff_hot_lv         missed (0.1)
-noise       input_noise_uv (estimate) 116.7 at ff_hot_lv         met (120), stretch (100) missed
-bias_start  start_ns                  404 at ss_cold_hv          met (2000)
-bias_start  spread_pct                63.0 at ff_hot_hv          missed (15)
+ota_loop    boost_pm_deg              57.6 at ss_cold_hv         met (45)
+ota_loop    sat_margin_v              0.124 at ff_hot_lv         met (0.1)
+noise       input_noise_uv (estimate) 114.7 at ff_hot_lv         met (120), stretch (100) missed
+bias_start  start_ns                  833 at ff_hot_hv           met (2000)
+bias_start  spread_pct                11.7 at ff_hot_hv          met (15)
 clock       lead_ns                   1.45 at tt_mim_low         met (1 to 3)
-clock       overlap_ns                2.70 at tt_mim_low         met (2 to 5)
-boot_stress overstress_v              0.067 at ss_cold_hv        missed (0)
+clock       overlap_ns                2.71 at tt_mim_low         met (2 to 5)
+boot_stress overstress_v              0 at four crossings        met (0)
 =========== ========================= ========================== ===============================
 
-What the misses mean
---------------------
+What changed since the first run
+--------------------------------
+
+The first run of the crossings, before these changes, missed three rows. Each was mended
+in the design and the crossings were run again.
 
 Saturation margin at ff_hot_lv
-    Fast and hot at 3.0 V, the worst stacked device keeps 0.079 V (2 MS/s) to 0.098 V
-    (200 kS/s) over its saturation voltage, against the 0.1 V that the project holds at the
-    sign-off corners. The DC gain there is still 118.6 dB, so no row of the specification
-    moves. It is not mended and is listed in ``signoff/pending``.
+    The PMOS cascodes kept 0.079 V at a 1.7 V output, 200 kS/s. Their reference now lifts
+    their sources 50 to 90 mV above the pair's replica, which gives 0.124 V (see the note
+    *Amplifier saturation margins at 125 C and at low speed*).
 
 Bias spread
-    The spread follows the rppd corner: 29% with the low passives at tt, 3% with the high
-    ones, and 57 to 63% fast and hot with the low passives. Settling, margins, noise and
-    start-up meet their rows at every crossing with it. It is the same open item as at the
-    sign-off corners.
+    The constant-gm core followed the rppd corner as 1/R squared, up to 63% fast and hot with
+    the low passives. The new core goes as 1/R and gives 8.5 to 11.7% at every crossing (see
+    the note *Bias current spread over corners*).
 
 Boot switch stress
-    The same 30 to 50 mV dip below ground at turn-off as at tt and ff_cold, 0.067 V over the
-    rating at ss_cold_hv. It is the same open item as at the sign-off corners.
+    0.067 V over the rating at ss_cold_hv, from the clock's edge kicks at turn-on. The
+    switch's control levels now stay one threshold below vdd, and the figure is 0 at every
+    crossing.
 
 Noise
-    The estimate rises to 116.4 to 116.7 uV where 125 C meets the low capacitor corner, against
-    120 uV. The sampled kT/C is 100 to 101 uV of it, so a larger unit capacitor is the lever if
+    The estimate rises to 114.3 to 114.7 uV where 125 C meets the low capacitor corner, against
+    120 uV. The sampled kT/C is about 100 uV of it, so a larger unit capacitor is the lever if
     the margin must grow.

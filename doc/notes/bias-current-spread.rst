@@ -42,33 +42,26 @@ ratio stays between 10.04 and 10.08. Start-up takes about twice as long as befor
 398 ns) and stays well inside its row. In power-down the supply draws 83 pA at tt and 33 nA at
 ff_hot_hv, from a scratch deck with pd held high.
 
-The amplifier was run with the new bias at these corners.
+The amplifier was first run with the new bias alone, before the change to the PMOS cascodes'
+reference (see the note *Amplifier saturation margins at 125 C and at low speed*). ota_loop
+at ff_hot_lv then gave a saturation margin of 0.100 V at 2 MS/s and 0.071 V at 200 kS/s, so
+the smaller current did not mend that crossing. The lift of the PMOS cascodes did, and the channel with both changes
+gives the following (the README's runs H and I):
 
 =========================================== =========================== ======================
 Run                                         Figure                      Result
 =========================================== =========================== ======================
-ota_loop, tt, ss_hot, ss_cold, ff_cold      dc_gain_db                  116.5 dB worst, ss_hot
-ota_loop, tt, ss_hot, ss_cold, ff_cold      pm_deg                      85.4 deg worst, ss_cold
-ota_loop, tt, ss_hot, ss_cold, ff_cold      cm_pm_deg                   85.9 deg worst, ff_cold
-ota_loop, tt, ss_hot, ss_cold, ff_cold      boost_pm_deg                56.5 deg worst, ff_cold
-ota_loop, tt, ss_hot, ss_cold, ff_cold      sat_margin_v                0.136 V worst, ss_hot
-ota_loop, ff_hot_lv (crossing)              sat_margin_v                0.100 V fast, 0.071 V slow
-settle, ss_hot                              error_x8_pct_fs             0.0045
-settle, ss_hot                              error_x2_pct_fs             0.000024
-noise, ss_hot                               input_noise_uv              101.3
-noise, ff_hot_lv (crossing)                 input_noise_uv              115.2
-power, tt                                   fast_mw, slow_mw            1.568, 0.204
-wake, ss_cold                               error_pct_fs                0.016
+ota_loop, four corners                      dc_gain_db                  116.5 dB worst, ss_hot
+ota_loop, four corners                      sat_margin_v                0.136 V worst, ss_hot
+settle, four corners                        error_x8_pct_fs             0.0046 worst, ss_hot
+noise, four corners                         input_noise_uv              100.8 worst, ss_hot
+power, tt                                   fast_mw, slow_mw            1.57, 0.204
+wake, four corners                          error_pct_fs                0.015 worst, ss_cold
 =========================================== =========================== ======================
 
-Every row that these runs judge is met, except the noise stretch, which was already missed. Note
-that the settling error at ss_hot grew from 0.00037% FS (the README's run A) to 0.0045% FS,
-because the input pair runs in weak inversion and the current at ss_hot fell from 11.9 to 8.8
-uA. The saturation margin at ff_hot_lv did not follow the smaller current. At 2 MS/s it rose
-from 0.079 to 0.100 V, but at 200 kS/s it fell from 0.098 to 0.071 V (the PMOS cascode at the
-1.7 V output), against the figures in ``doc/crossings.rst``. That crossing is outside the
-sign-off corners, and a smaller spread does not mend it. The remaining rows (function, thd,
-offset, and the other crossings of ota_loop, settle and noise) were not run with the new bias.
+Every row is met, except the noise stretch, which was already missed. The settling error at
+ss_hot grew from 0.00037% FS to 0.0046% FS, because the input pair runs in weak inversion and
+the current at ss_hot fell from 11.9 to 8.8 uA. The limit is 0.05% FS.
 
 Attempts
 --------
@@ -83,3 +76,14 @@ nearly the same current.
 
 Attempt 1, the design above, gave 1.3% at tt, 11.8% at ss_hot, 12.1% at ss_cold and 11.9% at
 ff_cold, and 9.3% and 11.7% at ff_hot_lv and ff_hot_hv. It is kept.
+
+Operating point of the new core
+-------------------------------
+
+The core, like the old one, also balances at zero current, and its start-up works only in a
+transient. In the first whole run with it (the README's run H) ota_loop at ss_cold found the
+.op of one case (2 MS/s, x8, p1) only with its second pivot setting, and the operating points
+that the .ac runs of that case repeat failed, so the bench gave no value there. The loop and
+noise decks now set the core's nodes (ncore and pgate at vdd - 1.1 V, ngate, na and nb at
+0.8 V) as a nodeset. Every case then converges at the first attempt, and ota_loop takes 55 to
+135 CPU-seconds a corner instead of up to 270 (run I).

@@ -132,8 +132,9 @@ ss_cold_hv  0.067            0                Mdio gate-bulk, 3.6 V
 The figure of 0 V is set by Mdio, whose gate sits on vdd with its bulk on vss while pre is
 lifted during sampling, so it sees the supply itself. That is within the rule by definition.
 Every other pair stays at least 0.52 V below its limit at every corner (Mcasc drain-source
-at ss_cold is the closest). Note that the row reads exactly 0, so a later change to the
-supply ramp or to the rule's arithmetic can tip it.
+at ss_cold is the closest). The testbench first took the larger of two values as
+(a + b + abs(a - b))/2, whose rounding put Mdio 1.8e-15 V over its limit at the tt_mim_high
+crossing. It now selects the larger value, which is exact, and the row reads 0 there too.
 
 In scratch runs of the second circuit at the five corners, the gate node is under 0.5 V at
 most 0.58 ns after ck falls (ss_hot), well inside the 2.4 ns non-overlap of the clock. With
@@ -146,3 +147,12 @@ The switch's linearity holds. ``signoff sim signoff/caesura.toml thd --corner tt
 -79.4 dBc at vicm 0.5 V and -78.6 dBc at vicm 1.5 V (limit -66 dBc), and ``function
 --corner tt`` gives 0.024 % FS at both common modes, as before. The clock rows at tt, ss_hot
 and ff_cold moved by at most 0.06 ns. The other benches were not rerun with this change.
+
+Both switches
+-------------
+
+The testbench now evaluates the switch on inn as well as the one on inp, and the project's
+row runs it at 0.5 V and 1.5 V common mode, so the inputs from 0.25 V to 1.75 V are covered.
+``signoff sim signoff/caesura.toml boot_stress`` at the four corners (the README's run J)
+gives 0 V at tt and ff_cold and -0.3 V at ss_hot and ss_cold, in all eight runs, with Mdio
+setting the figure in each.

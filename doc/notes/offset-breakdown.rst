@@ -110,4 +110,6 @@ x2          0.92            0.80
 =========== =============== ===============
 
 The attempts on offset_x2 were the 0.5 um pair (3.84 mV), the 1.25 um pair (1.09 mV on the
-schematic, 1.53 mV extracted) and the pair in its drawn units (0.92 mV extracted).
+schematic, 1.53 mV extracted) and the pair in its drawn units (0.92 mV extracted). The whole
+sign-off run after the later changes to the bias core and the PMOS cascodes' reference (the
+README's run H) gave 0.70, 0.85, 0.60 and 0.74 mV in the same order as the table.

@@ -2,7 +2,7 @@ Amplifier layout
 ================
 
 The amplifier ``ota`` is drawn by a Magic script, ``layout/ota.tcl``, from the kit's device
-generators. It measures 92.4 um by 461.5 um (42,771 um2) and holds the main telescopic
+generators. It measures 92.4 um by 463.5 um (42,956 um2) and holds the main telescopic
 amplifier, both gain-boost auxiliaries and the switched-capacitor CMFB with its MIM
 capacitors. Every transistor is a 3.3 V (sg13_hv) device.
 
@@ -64,7 +64,9 @@ The current sources are 3-finger units in seven rows of four. The bias diode MNB
 middle row, and the units of the xn side (MN1, MN1C) are point-symmetric to those of the xp
 side (MN2, MN2C), so both sides share one centroid. The three CMFB units of each side cannot
 share the centre exactly and sit 1/6 unit off it. The input pair is split into 5-finger units
-over four rows ordered ABAB, BABA, BABA, ABAB, which is common centroid. The cascodes are
+over four rows ordered ABAB, BABA, BABA, ABAB, which is common centroid. Each unit is an
+instance of the schematic's arrays MP1[9:0] and MP2[9:0], and ``make extract`` merges the
+pair's fingers five at a time, so each unit keeps its own mismatch draw. The cascodes are
 interleaved ABBA in one row. Every row of these arrays ends in a dummy finger on each side,
 with its gate, source and drain on the rail, so LVS drops it.
 
@@ -136,7 +138,8 @@ Area
     with NMOS and PMOS columns side by side needed two spines for each shared net and grew
     to 53,600 um2. Spines over the rows gave 28,900 um2, and moving the capacitors next to
     the CMFB switches gave 25,377 um2. The longer input pair and current sources of the
-    present schematic, with the new bias and reference devices, bring it to 42,771 um2.
+    present schematic, with the new bias and reference devices, bring it to 42,771 um2, and
+    the wider MPC of the PMOS boost's reference to 42,956 um2.
 
 Dummy source areas
     Magic gives the diffusion of all the guard rings on a rail to one device on that rail as

@@ -23,10 +23,10 @@ hands a settled 2 Vpp differential output to the chip's 10-bit converter. It run
 
 | Cell | Source | Contents |
 |---|---|---|
-| boot_switch | xschem/boot_switch.sch | Bootstrapped NMOS input switch with 0.6 pF boot capacitor |
+| boot_switch | xschem/boot_switch.sch | Bootstrapped NMOS input switch with 0.6 pF boot capacitor, control levels one threshold below vdd |
 | cap_array | xschem/cap_array.sch | Cs, Cf, S2, S3, S5, the x2 T-switches and the p1 range latch |
 | ota | xschem/ota.sch | Telescopic amplifier, two folded-cascode boost auxiliaries, SC CMFB |
-| bias | xschem/bias.sch | Constant-gm core with start-up and power-down, 10:1 output scaling |
+| bias | xschem/bias.sch | Core of a vbe and a difference of vbe over rppd, with start-up and power-down, 10:1 output scaling |
 | clkgen | xschem/clkgen.sch | Non-overlapping p1 and p2 with advanced-edge copies p1p and p2p |
 | lvlshift | xschem/lvlshift.sch | 1.2 V to 3.3 V level shifter |
 | channel | spice/channel.spice | The leaf cells wired to the top ports |
@@ -47,11 +47,11 @@ hands a settled 2 Vpp differential output to the chip's 10-bit converter. It run
 
 The amplifier `ota` (main amplifier, both gain-boost auxiliaries and the CMFB with its
 capacitors) is drawn by a Magic script, `layout/ota.tcl`, from the kit's device generators.
-It measures 92.4 um by 461.5 um, with a common-centroid input pair, common-centroid NMOS
+It measures 92.4 um by 463.5 um, with a common-centroid input pair, common-centroid NMOS
 current sources, matched CMFB capacitors, dummies and a guard ring around every row. `make
 layout` builds it in `build/layout/`, and `make extract` extracts it with the sign-off
 command (capacitance only) and merges the fingers that Magic extracts one by one back into
-devices, so that a channel transient evaluates about 110 amplifier devices and not 410. The
+devices, so that a channel transient evaluates about 120 amplifier devices and not 410. The
 note on the amplifier layout in `doc/notes/` gives the floorplan and the extracted wiring
 capacitance.
 
@@ -59,59 +59,58 @@ capacitance.
 
 ## Results
 
-The figures below come from `signoff sim` runs of this tree on 2026-12-22, each named in the
+The figures below come from `signoff` runs of this tree on 2026-12-22, each named in the
 last column, at the four corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V,
 -40 C) and ff_cold (3.6 V, -40 C). In every channel bench the amplifier is its extracted
-layout (merged fingers) and the other blocks are their schematics with estimated wire loads.
-The sign-off command reports such rows as "on the schematic", because the other blocks are
-schematics. A row marked open is listed with its reason in `signoff/pending`.
+layout (merged fingers, the input pair in its drawn units) and the other blocks are their
+schematics with estimated wire loads. The sign-off command reports such rows as "on the
+schematic", because the other blocks are schematics. A row marked open is listed with its
+reason in `signoff/pending`.
 
 | Row | Limit | Result | Worst at | Run | Status |
 |---|---|---|---|---|---|
-| Function, typical | at most 0.5 % FS | 0.024 % FS | tt, vicm 0.5 V | A | met |
-| Function, every corner | at most 0.5 % FS | 0.0094 to 0.026 % FS | ff_cold, vicm 1.5 V | A | met |
-| Settling, x8 | at most 0.05 % FS | 0.00037 % FS | ss_hot | A | met |
-| Settling, x2 | at most 0.05 % FS | 0.00021 % FS | ss_cold | A | met |
-| OTA DC gain | at least 90 dB | 118.7 to 148.3 dB | ss_hot, slow x2 p2 | B | met |
-| Differential phase margin | at least 60 deg | 85.4 to 91.6 deg | ss_hot, fast x2 p2 | B | met |
-| CMFB phase margin, p1 and p2 | at least 45 deg | 85.9 to 91.7 deg | ff_cold | B | met |
-| Boost phase margin | at least 45 deg | 56.4 to 75.9 deg | ff_cold, PMOS boost | B | met |
-| Phase margin, amplifier alone (drawn) | at least 60 deg | 85.4 deg worst | ss_hot | C | met |
-| Input-referred noise, x8 (estimate) | at most 120 uV | 77.3 to 102.4 uV | ss_hot | D | met |
-| Input-referred noise, x8, stretch | at most 100 uV | 102.4 uV | ss_hot | D | missed (stretch, gates nothing) |
-| THD, x2, 1.8 Vpp | at most -66 dBc | -77.5 dBc | tt, vicm 1.5 V | A | met |
-| Offset sigma, x8, 2 MS/s | at most 1.5 mV | 1.25 mV (30 samples) | tt | A | met |
-| Offset sigma, x2, 2 MS/s | at most 1.5 mV | 1.53 mV (30 samples) | tt | A | open |
-| Offset sigma, x8, 200 kS/s | at most 1.5 mV | 0.85 mV (30 samples) | tt | A | met |
-| Offset sigma, x2, 200 kS/s | at most 1.5 mV | 1.06 mV (30 samples) | tt | A | met |
-| Wake, 16 periods after pd | at most 0.1 % FS | 0.00014 to 0.014 % FS | ss_cold | A | met |
-| Bias start-up | at most 2000 ns | 310 to 398 ns | ss_hot | E | met |
-| Power, 2 MS/s | at most 6 mW | 1.73 mW | tt | A | met |
-| Power, 200 kS/s | at most 1 mW | 0.206 mW | tt | A | met |
+| Function, typical | at most 0.5 % FS | 0.018 to 0.019 % FS | tt, vicm 1.5 V | H | met |
+| Function, every corner | at most 0.5 % FS | 0.010 to 0.023 % FS | ff_cold, vicm 1.5 V | H | met |
+| Settling, x8 | at most 0.05 % FS | 0.0046 % FS | ss_hot | H | met |
+| Settling, x2 | at most 0.05 % FS | 0.00016 % FS | ss_cold | H | met |
+| OTA DC gain | at least 90 dB | 116.5 to 148.1 dB | ss_hot, slow x2 p2 | I | met |
+| Differential phase margin | at least 60 deg | 85.4 to 91.1 deg | ss_cold | I | met |
+| CMFB phase margin, p1 and p2 | at least 45 deg | 85.9 to 90.6 deg | ff_cold | I | met |
+| Boost phase margin | at least 45 deg | 56.6 to 76.2 deg | ff_cold, PMOS boost | I | met |
+| Phase margin, amplifier alone (drawn) | at least 60 deg | 85.4 to 91.1 deg | ss_cold | J | met |
+| Input-referred noise, x8 (estimate) | at most 120 uV | 76.9 to 100.8 uV | ss_hot | I | met |
+| Input-referred noise, x8, stretch | at most 100 uV | 100.8 uV | ss_hot | I | missed (stretch, gates nothing) |
+| THD, x2, 1.8 Vpp | at most -66 dBc | -79.8 to -79.6 dBc | tt, vicm 1.5 V | H | met |
+| Offset sigma, x8, 2 MS/s | at most 1.5 mV | 0.70 mV (30 samples) | tt | H | met |
+| Offset sigma, x2, 2 MS/s | at most 1.5 mV | 0.85 mV (30 samples) | tt | H | met |
+| Offset sigma, x8, 200 kS/s | at most 1.5 mV | 0.60 mV (30 samples) | tt | H | met |
+| Offset sigma, x2, 200 kS/s | at most 1.5 mV | 0.74 mV (30 samples) | tt | H | met |
+| Wake, 16 periods after pd | at most 0.1 % FS | 0.00027 to 0.015 % FS | ss_cold | H | met |
+| Bias start-up | at most 2000 ns | 619 to 950 ns | ss_hot | H | met |
+| Power, 2 MS/s | at most 6 mW | 1.57 mW | tt | H | met |
+| Power, 200 kS/s | at most 1 mW | 0.204 mW | tt | H | met |
 | Model agreement, SNDR, control logic | | not built | | | open |
 
 Rows of the project's own, which hold figures that the plan sets for the blocks:
 
 | Row | Limit | Result | Worst at | Run | Status |
 |---|---|---|---|---|---|
-| Saturation margin of the stacked devices | at least 0.1 V | 0.131 to 0.205 V | ss_hot, fast x8 | B | met |
-| Lead of p1p and p2p | 1 to 3 ns | 1.28 to 2.53 ns | ff_cold | E | met |
-| Non-overlap of p1 and p2 | 2 to 5 ns | 2.43 to 4.04 ns | ff_cold | E | met |
-| Bias current spread | at most 15 % | 11.5 to 20.3 % | ss_hot | E | open |
-| Boot-switch stress over the kit's ratings | at most 0 V | -0.247 to 0.053 V | tt | E | open |
+| Saturation margin of the stacked devices | at least 0.1 V | 0.136 to 0.205 V | ss_hot, NMOS cascode | I | met |
+| Lead of p1p and p2p | 1 to 3 ns | 1.28 to 2.54 ns | ff_cold | H | met |
+| Non-overlap of p1 and p2 | 2 to 5 ns | 2.44 to 4.09 ns | ff_cold | H | met |
+| Bias current spread | at most 15 % | 1.3 to 12.1 % | ss_cold | H | met |
+| Boot-switch stress over the kit's ratings, both switches, vicm 0.5 and 1.5 V | at most 0 V | -0.3 to 0 V | tt and ff_cold (Mdio, gate to bulk at the supply) | J | met |
 
-The closing `.ci/run` (the whole `signoff run` of both configurations, in a fresh clone of
-commit ba66e45) gave the same figure for every row, except that function ran there with ten
-conditioning periods, which moved no extreme. The runs, each `signoff sim CONFIG BENCH...` with
-a copy of the configuration:
+The runs:
 
-| Run | Benches | Configuration |
+| Run | Command | Commit |
 |---|---|---|
-| A | function settle thd offset wake power, 30 offset samples | signoff/caesura.toml |
-| B | ota_loop noise | signoff/caesura.toml (ota_loop figures repeated in a second run, same values) |
-| C | ota_loop | signoff/ota.toml (the amplifier alone, extracted) |
-| D | noise, with the summing node measured at the sampling instant | signoff/caesura.toml |
-| E | clock boot_stress bias_start | signoff/caesura.toml |
+| H | `signoff run signoff/caesura.toml`: every bench, 30 offset samples, the S5 fault. Its ota_loop run at ss_cold gave no value, so the loop figures come from run I | 4149b79 |
+| I | `signoff sim signoff/caesura.toml ota_loop noise --corner tt,ss_hot,ss_cold,ff_cold`, after the bias nodeset of the loop and noise decks | 90a1959 |
+| J | `signoff run signoff/ota.toml`, and `signoff sim signoff/caesura.toml boot_stress` at the four corners | e0bcfcd |
+
+Runs H to J changed nothing but the loop and noise decks' nodeset and the boot_stress bench
+between them, so every row above describes the same circuit.
 
 The noise figure is an estimate: `.noise` of the amplifier in the p2 state, integrated from
 1 Hz to 1 GHz, the share of the p1 noise that S5 stores on Cf, and the sampled kT/C of the
@@ -120,7 +119,7 @@ analysis. Magic's extraction counts each transistor's gate area once more as pol
 substrate, so the amplifier's inputs and vcmfb carry about 110 to 130 fF more than the layout does,
 which makes the offset, noise and settling figures slightly pessimistic.
 
-The crossings outside the sign-off corners are recorded in `doc/crossings.rst`.
+The crossings outside the sign-off corners are recorded in the document *Crossings*.
 
 ## Simulation time
 
