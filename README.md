@@ -124,24 +124,24 @@ The crossings outside the sign-off corners are recorded in the document *Crossin
 ## Simulation time
 
 One ngspice thread runs each simulation. The CPU times below are ngspice's analysis times
-from run A and from the loop runs, with up to eight runs sharing the machine's eight cores.
+from run H, and for ota_loop from run I, with up to eight runs sharing the machine's eight
+cores.
 
 | Bench | What one run simulates | Runs in CI | CPU time of all runs |
 |---|---|---|---|
-| function | 20 conversions at 2 MS/s, then 10 conditioning periods and 3 conversions at 200 kS/s | 8, and 2 for the S5 fault | 31 min, and 8 min |
+| function | 20 conversions at 2 MS/s, then 10 conditioning periods and 3 conversions at 200 kS/s | 8, and 2 for the S5 fault | 30 min, and 7 min |
 | settle | four records of 8 conversions, two with a tenfold amplify phase | 4 | 8 min |
 | thd | 80 conversions at 2 MS/s | 2 | 15 min |
-| offset | 10 conversions at 2 MS/s, 6 conditioning periods and 5 conversions at 200 kS/s, one record | 30 | 67 min |
-| wake | a running reference and a wake from zero charge, 24 conversions | 4 | 11 min |
+| offset | 10 conversions at 2 MS/s, 6 conditioning periods and 5 conversions at 200 kS/s, one record | 30 | 70 min |
+| wake | a running reference and a wake from zero charge, 24 conversions | 4 | 13 min |
 | power | 10 periods at 2 MS/s, then 16 conditioning and 6 at 200 kS/s | 1 | 3 min |
-| ota_loop | 16 operating points with .ac, 4 margin operating points | 4, and 4 in the amplifier's configuration | 1 to 2.4 min each |
-| noise, clock, boot_stress, bias_start | operating points, .ac and .noise, short transients | 4 each | under 1 min each |
+| ota_loop | 16 operating points with .ac, 4 margin operating points | 4, and 4 in the amplifier's configuration | 0.9 to 2.3 min each |
+| boot_stress | 2.2 us of the clock path, both switches and the capacitor array | 8 | under 1 min each |
+| noise, clock, bias_start | operating points, .ac and .noise, short transients | 4 each | under 1 min each |
 
-Run A took 140 CPU-minutes (user plus system of every ngspice run) and 31 minutes of wall
-time on eight cores. The closing `.ci/run` in a fresh clone with an empty HOME took 186
-CPU-minutes (user plus system, every ngspice run, extraction and check included) and 29
-minutes of wall time on eight cores. Two earlier runs of .ci/run with the same spec benches
-spent 1176 s and 1376 s of wall time on them, so the margin under 200 CPU-minutes is thin.
+Run H, the whole `signoff run signoff/caesura.toml`, took 170 CPU-minutes (user plus system)
+and 25 minutes of wall time on eight cores, of which its failed ota_loop run at ss_cold took
+4.5 CPU-minutes against about 1 with the nodeset of run I.
 
 ## Running it
 
