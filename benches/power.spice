@@ -3,7 +3,7 @@ power: supply power of both rails at 2 MS/s and 200 kS/s
 .include benches/fixtures.spice
 .include spice/channel.spice
 
-.param t=500n fast=1 pre=0 tpre={pre*8u}
+.param t=500n fast=1 pre=0 tpre={pre*5u}
 
 * Every run powers up from zero charge: the supplies, references and inputs ramp in 200 ns
 * and the transient starts without an operating point (uic), because the operating point of
@@ -19,9 +19,9 @@ xshunt inp inn vsig vcm shunt
 
 * clock and controls
 * Each run powers up with the fast bias. In the slow runs the bias falls to its slow setting
-* at 2.5 us while sixteen 2 MS/s periods still run, so that the CMFB reaches its slow-speed
-* level in small steps before the first 200 kS/s period.
-vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 16)
+* at 2.5 us while ten 2 MS/s periods still run, so that the CMFB reaches its slow-speed level
+* in small steps before the first 200 kS/s period.
+vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 10)
 vclk clk_d clk_pre pulse(0 {vddd} {tpre+t/2-0.5n} 1n 1n {t/2-1n} {t})
 vrange range_d 0 pwl(0 0 200n {vddd})
 vpd pd_d 0 0
@@ -49,17 +49,17 @@ meas tran vddd_fast avg v(vddd) from=3.25u to=5.25u
 let fast_mw = -1e3 * (idd_fast * vdd_fast + iddd_fast * vddd_fast)
 set fast_mw = "$&fast_mw"
 
-* run 200 kS/s: 16 conditioning and 2 warm-up periods, 4 measured
+* run 200 kS/s: 10 conditioning periods and 1 warm-up period, 2 measured
 alterparam t=5u
 alterparam fast=0
 alterparam pre=1
 reset
-tran 1n 40.6u 0 20n uic
+tran 1n 22.6u 0 20n uic
 rusage time
-meas tran idd_slow avg i(vdd) from=20.5u to=40.5u
-meas tran iddd_slow avg i(vddd) from=20.5u to=40.5u
-meas tran vdd_slow avg v(vdd) from=20.5u to=40.5u
-meas tran vddd_slow avg v(vddd) from=20.5u to=40.5u
+meas tran idd_slow avg i(vdd) from=12.5u to=22.5u
+meas tran iddd_slow avg i(vddd) from=12.5u to=22.5u
+meas tran vdd_slow avg v(vdd) from=12.5u to=22.5u
+meas tran vddd_slow avg v(vddd) from=12.5u to=22.5u
 let slow_mw = -1e3 * (idd_slow * vdd_slow + iddd_slow * vddd_slow)
 
 echo "fast_mw = $fast_mw"

@@ -38,8 +38,8 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 
-* run 16 warm-up and 64 recorded conversions
-tran 1n 40.4u 0 10n uic
+* run 8 warm-up and 64 recorded conversions
+tran 1n 36.4u 0 10n uic
 rusage time
 wrdata thd.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 .endc

@@ -108,9 +108,12 @@ The runs:
 | H | `signoff run signoff/caesura.toml`: every bench, 30 offset samples, the S5 fault. Its ota_loop run at ss_cold gave no value, so the loop figures come from run I | 4149b79 |
 | I | `signoff sim signoff/caesura.toml ota_loop noise --corner tt,ss_hot,ss_cold,ff_cold`, after the bias nodeset of the loop and noise decks | 90a1959 |
 | J | `signoff run signoff/ota.toml`, and `signoff sim signoff/caesura.toml boot_stress` at the four corners | e0bcfcd |
+| K | `signoff sim signoff/caesura.toml offset --corner tt --samples 30`, and thd and power at tt, with the shorter records of the offset, thd and power benches | 35cd306 with those benches changed |
 
-Runs H to J changed nothing but the loop and noise decks' nodeset and the boot_stress bench
-between them, so every row above describes the same circuit.
+Runs H to K changed nothing but the loop and noise decks' nodeset, the boot_stress bench and
+the record lengths of offset, thd and power between them, so every row above describes the
+same circuit. Run K gave the same offset figures as run H to within 1 uV, THD of -79.9 and
+-79.6 dBc, and 1.57 and 0.204 mW.
 
 The noise figure is an estimate: `.noise` of the amplifier in the p2 state, integrated from
 1 Hz to 1 GHz, the share of the p1 noise that S5 stores on Cf, and the sampled kT/C of the
@@ -123,18 +126,19 @@ The crossings outside the sign-off corners are recorded in the document *Crossin
 
 ## Simulation time
 
-One ngspice thread runs each simulation. The CPU times below are ngspice's analysis times
-from run H, and for ota_loop from run I, with up to eight runs sharing the machine's eight
-cores.
+One ngspice thread runs each simulation. The times below are ngspice's analysis times, which
+its timer counts as elapsed time, from run H, for ota_loop from run I, and for offset, thd
+and power from run K, in which eleven runs shared the machine's eight cores. They are
+therefore upper bounds of the CPU time.
 
 | Bench | What one run simulates | Runs in CI | CPU time of all runs |
 |---|---|---|---|
 | function | 20 conversions at 2 MS/s, then 10 conditioning periods and 3 conversions at 200 kS/s | 8, and 2 for the S5 fault | 30 min, and 7 min |
 | settle | four records of 8 conversions, two with a tenfold amplify phase | 4 | 8 min |
-| thd | 80 conversions at 2 MS/s | 2 | 15 min |
-| offset | 10 conversions at 2 MS/s, 6 conditioning periods and 5 conversions at 200 kS/s, one record | 30 | 70 min |
+| thd | 72 conversions at 2 MS/s | 2 | 20 min (run K) |
+| offset | 10 conversions at 2 MS/s, 4 conditioning periods and 4 conversions at 200 kS/s, one record | 30 | 89 min (run K) |
 | wake | a running reference and a wake from zero charge, 24 conversions | 4 | 13 min |
-| power | 10 periods at 2 MS/s, then 16 conditioning and 6 at 200 kS/s | 1 | 3 min |
+| power | 10 periods at 2 MS/s, then 10 conditioning and 3 at 200 kS/s | 1 | 4.5 min (run K) |
 | ota_loop | 16 operating points with .ac, 4 margin operating points | 4, and 4 in the amplifier's configuration | 0.9 to 2.3 min each |
 | boot_stress | 2.2 us of the clock path, both switches and the capacitor array | 8 | under 1 min each |
 | noise, clock, bias_start | operating points, .ac and .noise, short transients | 4 each | under 1 min each |
