@@ -28,3 +28,7 @@ Three benches simulate less, with every sample and every judged conversion kept:
 * power conditions the slow bias for ten 2 MS/s periods instead of sixteen and averages two
   200 kS/s periods after one warm-up period, instead of four after two. Run K gave 1.5684
   and 0.20364 mW against 1.5684 and 0.20365 mW in run H.
+
+The next ``.ci/run``, on commit 0499c9c in a fresh clone (the README's run L), took 163.4
+user and 0.7 system CPU-minutes and 25.3 minutes of wall time on eight cores, with every
+figure as before.

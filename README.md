@@ -69,37 +69,37 @@ reason in `signoff/pending`.
 
 | Row | Limit | Result | Worst at | Run | Status |
 |---|---|---|---|---|---|
-| Function, typical | at most 0.5 % FS | 0.018 to 0.019 % FS | tt, vicm 1.5 V | H | met |
-| Function, every corner | at most 0.5 % FS | 0.010 to 0.023 % FS | ff_cold, vicm 1.5 V | H | met |
-| Settling, x8 | at most 0.05 % FS | 0.0046 % FS | ss_hot | H | met |
-| Settling, x2 | at most 0.05 % FS | 0.00016 % FS | ss_cold | H | met |
-| OTA DC gain | at least 90 dB | 116.5 to 148.1 dB | ss_hot, slow x2 p2 | I | met |
-| Differential phase margin | at least 60 deg | 85.4 to 91.1 deg | ss_cold | I | met |
-| CMFB phase margin, p1 and p2 | at least 45 deg | 85.9 to 90.6 deg | ff_cold | I | met |
-| Boost phase margin | at least 45 deg | 56.6 to 76.2 deg | ff_cold, PMOS boost | I | met |
-| Phase margin, amplifier alone (drawn) | at least 60 deg | 85.4 to 91.1 deg | ss_cold | J | met |
-| Input-referred noise, x8 (estimate) | at most 120 uV | 76.9 to 100.8 uV | ss_hot | I | met |
-| Input-referred noise, x8, stretch | at most 100 uV | 100.8 uV | ss_hot | I | missed (stretch, gates nothing) |
-| THD, x2, 1.8 Vpp | at most -66 dBc | -79.8 to -79.6 dBc | tt, vicm 1.5 V | H | met |
-| Offset sigma, x8, 2 MS/s | at most 1.5 mV | 0.70 mV (30 samples) | tt | H | met |
-| Offset sigma, x2, 2 MS/s | at most 1.5 mV | 0.85 mV (30 samples) | tt | H | met |
-| Offset sigma, x8, 200 kS/s | at most 1.5 mV | 0.60 mV (30 samples) | tt | H | met |
-| Offset sigma, x2, 200 kS/s | at most 1.5 mV | 0.74 mV (30 samples) | tt | H | met |
-| Wake, 16 periods after pd | at most 0.1 % FS | 0.00027 to 0.015 % FS | ss_cold | H | met |
-| Bias start-up | at most 2000 ns | 619 to 950 ns | ss_hot | H | met |
-| Power, 2 MS/s | at most 6 mW | 1.57 mW | tt | H | met |
-| Power, 200 kS/s | at most 1 mW | 0.204 mW | tt | H | met |
+| Function, typical | at most 0.5 % FS | 0.018 to 0.019 % FS | tt, vicm 1.5 V | L | met |
+| Function, every corner | at most 0.5 % FS | 0.010 to 0.023 % FS | ff_cold, vicm 1.5 V | L | met |
+| Settling, x8 | at most 0.05 % FS | 0.0046 % FS | ss_hot | L | met |
+| Settling, x2 | at most 0.05 % FS | 0.00016 % FS | ss_cold | L | met |
+| OTA DC gain | at least 90 dB | 116.5 to 148.1 dB | ss_hot, slow x2 p2 | L | met |
+| Differential phase margin | at least 60 deg | 85.4 to 91.1 deg | ss_cold | L | met |
+| CMFB phase margin, p1 and p2 | at least 45 deg | 85.9 to 90.6 deg | ff_cold | L | met |
+| Boost phase margin | at least 45 deg | 56.6 to 76.2 deg | ff_cold, PMOS boost | L | met |
+| Phase margin, amplifier alone (drawn) | at least 60 deg | 85.4 to 91.1 deg | ss_cold | L | met |
+| Input-referred noise, x8 (estimate) | at most 120 uV | 76.9 to 100.8 uV | ss_hot | L | met |
+| Input-referred noise, x8, stretch | at most 100 uV | 100.8 uV | ss_hot | L | missed (stretch, gates nothing) |
+| THD, x2, 1.8 Vpp | at most -66 dBc | -79.9 to -79.6 dBc | tt, vicm 1.5 V | L | met |
+| Offset sigma, x8, 2 MS/s | at most 1.5 mV | 0.70 mV (30 samples) | tt | L | met |
+| Offset sigma, x2, 2 MS/s | at most 1.5 mV | 0.85 mV (30 samples) | tt | L | met |
+| Offset sigma, x8, 200 kS/s | at most 1.5 mV | 0.60 mV (30 samples) | tt | L | met |
+| Offset sigma, x2, 200 kS/s | at most 1.5 mV | 0.74 mV (30 samples) | tt | L | met |
+| Wake, 16 periods after pd | at most 0.1 % FS | 0.00027 to 0.015 % FS | ss_cold | L | met |
+| Bias start-up | at most 2000 ns | 619 to 950 ns | ss_hot | L | met |
+| Power, 2 MS/s | at most 6 mW | 1.57 mW | tt | L | met |
+| Power, 200 kS/s | at most 1 mW | 0.204 mW | tt | L | met |
 | Model agreement, SNDR, control logic | | not built | | | open |
 
 Rows of the project's own, which hold figures that the plan sets for the blocks:
 
 | Row | Limit | Result | Worst at | Run | Status |
 |---|---|---|---|---|---|
-| Saturation margin of the stacked devices | at least 0.1 V | 0.136 to 0.205 V | ss_hot, NMOS cascode | I | met |
-| Lead of p1p and p2p | 1 to 3 ns | 1.28 to 2.54 ns | ff_cold | H | met |
-| Non-overlap of p1 and p2 | 2 to 5 ns | 2.44 to 4.09 ns | ff_cold | H | met |
-| Bias current spread | at most 15 % | 1.3 to 12.1 % | ss_cold | H | met |
-| Boot-switch stress over the kit's ratings, both switches, vicm 0.5 and 1.5 V | at most 0 V | -0.3 to 0 V | tt and ff_cold (Mdio, gate to bulk at the supply) | J | met |
+| Saturation margin of the stacked devices | at least 0.1 V | 0.136 to 0.205 V | ss_hot, NMOS cascode | L | met |
+| Lead of p1p and p2p | 1 to 3 ns | 1.28 to 2.54 ns | ff_cold | L | met |
+| Non-overlap of p1 and p2 | 2 to 5 ns | 2.44 to 4.09 ns | ff_cold | L | met |
+| Bias current spread | at most 15 % | 1.3 to 12.1 % | ss_cold | L | met |
+| Boot-switch stress over the kit's ratings, both switches, vicm 0.5 and 1.5 V | at most 0 V | -0.3 to 0 V | tt and ff_cold (Mdio, gate to bulk at the supply) | L | met |
 
 The runs:
 
@@ -109,11 +109,12 @@ The runs:
 | I | `signoff sim signoff/caesura.toml ota_loop noise --corner tt,ss_hot,ss_cold,ff_cold`, after the bias nodeset of the loop and noise decks | 90a1959 |
 | J | `signoff run signoff/ota.toml`, and `signoff sim signoff/caesura.toml boot_stress` at the four corners | e0bcfcd |
 | K | `signoff sim signoff/caesura.toml offset --corner tt --samples 30`, and thd and power at tt, with the shorter records of the offset, thd and power benches | 35cd306 with those benches changed |
+| L | the closing `.ci/run` in a fresh clone with an empty HOME: `signoff run` of both configurations | 0499c9c |
 
-Runs H to K changed nothing but the loop and noise decks' nodeset, the boot_stress bench and
-the record lengths of offset, thd and power between them, so every row above describes the
-same circuit. Run K gave the same offset figures as run H to within 1 uV, THD of -79.9 and
--79.6 dBc, and 1.57 and 0.204 mW.
+Every figure in the tables comes from run L. Runs H to K were made on the way, and each
+gave the same figures for the rows it ran, except that run H's ota_loop run at ss_cold gave
+no value (before the bias nodeset) and the longer thd record of run H gave -79.8 to
+-79.6 dBc.
 
 The noise figure is an estimate: `.noise` of the amplifier in the p2 state, integrated from
 1 Hz to 1 GHz, the share of the p1 noise that S5 stores on Cf, and the sampled kT/C of the
@@ -126,26 +127,27 @@ The crossings outside the sign-off corners are recorded in the document *Crossin
 
 ## Simulation time
 
-One ngspice thread runs each simulation. The times below are ngspice's analysis times, which
-its timer counts as elapsed time, from run H, for ota_loop from run I, and for offset, thd
-and power from run K, in which eleven runs shared the machine's eight cores. They are
-therefore upper bounds of the CPU time.
+One ngspice thread runs each simulation. The times below come from run L. For the deck
+benches they are ngspice's analysis times, which its timer counts as elapsed time while up
+to eight runs share the machine's eight cores, so they are upper bounds of the CPU time.
+ota_loop prints the CPU time of its ngspice runs.
 
-| Bench | What one run simulates | Runs in CI | CPU time of all runs |
+| Bench | What one run simulates | Runs in CI | Time of all runs |
 |---|---|---|---|
-| function | 20 conversions at 2 MS/s, then 10 conditioning periods and 3 conversions at 200 kS/s | 8, and 2 for the S5 fault | 30 min, and 7 min |
+| function | 20 conversions at 2 MS/s, then 10 conditioning periods and 3 conversions at 200 kS/s | 8, and 2 for the S5 fault | 29 min, and 7 min |
 | settle | four records of 8 conversions, two with a tenfold amplify phase | 4 | 8 min |
-| thd | 72 conversions at 2 MS/s | 2 | 20 min (run K) |
-| offset | 10 conversions at 2 MS/s, 4 conditioning periods and 4 conversions at 200 kS/s, one record | 30 | 89 min (run K) |
-| wake | a running reference and a wake from zero charge, 24 conversions | 4 | 13 min |
-| power | 10 periods at 2 MS/s, then 10 conditioning and 3 at 200 kS/s | 1 | 4.5 min (run K) |
-| ota_loop | 16 operating points with .ac, 4 margin operating points | 4, and 4 in the amplifier's configuration | 0.9 to 2.3 min each |
+| thd | 72 conversions at 2 MS/s | 2 | 14 min |
+| offset | 10 conversions at 2 MS/s, 4 conditioning periods and 4 conversions at 200 kS/s, one record | 30 | 62 min |
+| wake | a running reference and a wake from zero charge, 24 conversions | 4 | 12 min |
+| power | 10 periods at 2 MS/s, then 10 conditioning and 3 at 200 kS/s | 1 | 2.5 min |
+| ota_loop | 16 operating points with .ac, 4 margin operating points | 4, and 4 in the amplifier's configuration | 0.9 to 2.2 CPU-min each |
 | boot_stress | 2.2 us of the clock path, both switches and the capacitor array | 8 | under 1 min each |
 | noise, clock, bias_start | operating points, .ac and .noise, short transients | 4 each | under 1 min each |
 
-Run H, the whole `signoff run signoff/caesura.toml`, took 170 CPU-minutes (user plus system)
-and 25 minutes of wall time on eight cores, of which its failed ota_loop run at ss_cold took
-4.5 CPU-minutes against about 1 with the nodeset of run I.
+Run L took 163.4 user and 0.7 system CPU-minutes (every ngspice run, the extraction and the
+checks included) and 25.3 minutes of wall time on eight cores. The run before it, on commit
+35cd306 with the longer offset, thd and power records, took 201.6 CPU-minutes, over the
+budget of 200 (see the note *CI over its CPU budget*).
 
 ## Running it
 
