@@ -24,7 +24,7 @@ Results
 The figures come from ``signoff sim benches/crossings.toml`` on 2026-12-22, after the changes
 to the bias core, the PMOS cascodes' reference and the boot switch. ota_loop, noise and
 bias_start ran on commit 7dd3cbb, settle and clock on commit e0bcfcd, and boot_stress at both
-ends of the input common mode with the exact maximum of its testbench, just after e0bcfcd.
+ends of the input common mode, with the exact maximum of its testbench, on commit 79d99e9.
 The boot switch change does not touch the first three benches. The amplifier is its extracted
 layout, and every other block is its schematic. The rows named are the channel's rows, and
 the row limits are the specification's or the project's own.
