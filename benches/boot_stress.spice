@@ -55,15 +55,16 @@ let supply = v(vdd)
 let jlim = 12
 let vinversion = 0.5
 
-* Take the larger of two vectors by selection, not as (a + b + abs(a - b))/2, whose rounding
-* can leave a pair that sits exactly at its limit a few 1e-15 V over it
+* Take the larger or smaller of two vectors by selection, not as (a + b +- abs(a - b))/2,
+* whose rounding can leave a pair that sits exactly at its limit a few 1e-15 V over it
 define big(a, b) (a ge b)*a + (a lt b)*b
+define small(a, b) (a le b)*a + (a gt b)*b
 define oxide(d, g, s) vecmax(keep*big(abs(g - s), abs(g - d)))
 define channel(d, s) vecmax(keep*abs(d - s))
 define nbulk(d, g, s) vecmax(keep*((g - s) lt vinversion)*((g - d) lt vinversion)*abs(g))
 define njunction(d, s) vecmax(keep*big(d, s))
 define pbulk(d, g, s, w) vecmax(keep*((g - s) gt -vinversion)*((g - d) gt -vinversion)*abs(w - g))
-define pjunction(d, s, w) vecmax(keep*(w - (d + s - abs(d - s))/2))
+define pjunction(d, s, w) vecmax(keep*(w - small(d, s)))
 let glim = big(vecmax(supply), 3.3)
 
 * check both switches, each at its own input

@@ -51,9 +51,7 @@ lhold hold xota.vcmfb 1e12
 vrange range 0 {vdd}
 lrange xcap.lat8 range 1e12
 
-* start the bias core in its running state, away from its zero-current solution
-.nodeset v(xbias.ncore)={vdd-1.1} v(xbias.pgate)={vdd-1.1} v(xbias.ngate)=0.8
-+ v(xbias.na)=0.8 v(xbias.nb)=0.8
+.include benches/bias_nodeset.spice
 
 * start Newton from outputs near vcmo, as in ota_loop
 .nodeset v(outp)={vcmo} v(outn)={vcmo}

@@ -73,9 +73,7 @@ lhold hold vcmfb 1e12
 vrange range 0 {x8*vdd}
 lrange xcap.lat8 range 1e12
 
-* start the bias core in its running state, away from its zero-current solution
-.nodeset v(xbias.ncore)={vdd-1.1} v(xbias.pgate)={vdd-1.1} v(xbias.ngate)=0.8
-+ v(xbias.na)=0.8 v(xbias.nb)=0.8
+.include $root/benches/bias_nodeset.spice
 
 * start Newton from outputs near their targets, without which .op fails at ff_cold
 .nodeset v(outp)={vcmo+swing} v(outn)={vcmo-swing}

@@ -17,16 +17,17 @@ for line in open(netlist):
     values = dict(field.split("=", 1) for field in fields if "=" in field)
     model = [field for field in fields if "=" not in field][-1]
     number = lambda key: float(values[key].rstrip("u"))
+    # an instance array NAME[i] counts its instances in a fourth number
     name = fields[0][1:].split("[")[0]
     if model.startswith("sg13_") and "[" in fields[0]:
         count = wanted[name][3] + 1 if name in wanted else 1.0
         wanted[name] = [number("w"), number("l"), float(values["ng"]), count]
     elif model.startswith("sg13_"):
-        wanted[fields[0][1:]] = [number("w"), number("l"), float(values["ng"])]
+        wanted[name] = [number("w"), number("l"), float(values["ng"])]
     elif model == "cap_cmim":
-        wanted[fields[0][1:]] = [number("w"), number("l")]
+        wanted[name] = [number("w"), number("l")]
     elif model == "rppd":
-        wanted[fields[0][1:]] = [number("w"), number("l"), float(values["b"])]
+        wanted[name] = [number("w"), number("l"), float(values["b"])]
 
 # Report every difference
 differences = 0
