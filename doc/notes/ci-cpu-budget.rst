@@ -32,3 +32,5 @@ Three benches simulate less, with every sample and every judged conversion kept:
 The next ``.ci/run``, on commit 0499c9c in a fresh clone (the README's run L), took 163.4
 user and 0.7 system CPU-minutes and 25.3 minutes of wall time on eight cores, with every
 figure as before.
+A last run on commit cee1049, with the same benches, took 176.0 user and 0.7 system
+CPU-minutes, so the same tree varies by about 8% from run to run on this machine.

@@ -147,7 +147,9 @@ ota_loop prints the CPU time of its ngspice runs.
 Run L took 163.4 user and 0.7 system CPU-minutes (every ngspice run, the extraction and the
 checks included) and 25.3 minutes of wall time on eight cores. The run before it, on commit
 35cd306 with the longer offset, thd and power records, took 201.6 CPU-minutes, over the
-budget of 200 (see the note *CI over its CPU budget*).
+budget of 200 (see the note *CI over its CPU budget*). A last `.ci/run`, on commit cee1049
+after the bias nodeset moved to an include of its own, gave the same figure for every row and
+took 176.0 user and 0.7 system CPU-minutes and 27.2 minutes of wall time.
 
 ## Running it
 
