@@ -2,7 +2,7 @@
 
 CELLS := boot_switch cap_array ota bias clkgen lvlshift
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/rtl/cs_ctrl.vvp
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 PYTHON ?= python3
 
@@ -20,6 +20,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(SCHEMATICS)
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o ../build/xschem $*.sch >../build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+# Compile cs_ctrl for the channel's co-simulation under ngspice (spice/caesura.spice)
+build/rtl/cs_ctrl.vvp: rtl/cs_ctrl.sv rtl/cs_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s cs_ctrl_cosim -o $@ $^
 
 # Install the Python packages that the measurement scripts and their tests import
 pydeps:

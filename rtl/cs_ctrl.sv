@@ -1,5 +1,7 @@
 // Caesura-Shunt control logic
 
+`timescale 1ns / 1ps
+
 module cs_ctrl #(
     parameter int WAKE_PERIODS = 16
 ) (
