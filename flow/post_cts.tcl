@@ -1,0 +1,8 @@
+# Repair timing once the clock tree is built
+
+# Time the ports against the built tree
+set ::clock_tree_built 1
+source $::env(CTRL_SDC)
+
+repair_timing_helper
+detailed_placement
