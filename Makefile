@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 PYTHON ?= python3
 
-.PHONY: all netlists signoff test pydeps clean
+.PHONY: all netlists signoff test pydeps clean ctrl-sim ctrl-flow
 
 all: netlists
 
@@ -65,6 +65,13 @@ crossings: netlists pydeps
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --out build/crossings/signoff >build/crossings/summary.log 2>&1; \
 	  status=$$?; cat build/crossings/summary.log; exit $$status
+
+# Simulate the control logic with the channel model, and take it through the stock flow
+ctrl-sim:
+	$(PYTHON) tools/ctrl_sim.py
+
+ctrl-flow:
+	$(PYTHON) flow/ctrl_flow.py
 
 clean:
 	rm -rf build
