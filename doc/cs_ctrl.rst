@@ -1,9 +1,10 @@
 Control logic (cs_ctrl)
 =======================
 
-cs_ctrl is not built yet. This page holds the rules that it must meet, so that its bench
-can check them when it is written. It will be SystemVerilog on the 1.2 V cells, and it will
-join the channel in ``spice/caesura.spice`` through ngspice's d_cosim.
+cs_ctrl is the channel's control logic, written in SystemVerilog (``rtl/cs_ctrl.sv``) for
+the 1.2 V standard cells. It is verified in Icarus Verilog against the channel's real-number
+model and is placed and routed with the kit's stock OpenROAD flow. It has not yet been joined
+to the transistor-level channel through ngspice's d_cosim.
 
 Function
 --------
@@ -60,3 +61,85 @@ Wake count
 ----------
 valid rises exactly 16 periods after pd falls. A count of 15 is one of the planted faults
 that the bench must catch.
+
+Timing
+------
+pd, speed_fast, the wake count, valid and range_tag move at the falling edge of clk, at the
+start of p2, so they are steady for half a period on either side of the converter's read at
+the falling edge of smp. range_x8 moves at the rising edge of clk, when the range latch in
+cap_array opens, so the latch has the whole of p1 to take it. Each request passes through two
+registers clocked on the falling edge, so en and fast_req reach pd and speed_fast at the third
+falling edge after they change, and range_req reaches range_x8 at the rising edge that follows
+the second falling edge.
+
+The reset is asynchronous and is released without a synchroniser. This is safe because every
+register other than a synchroniser's first stage loads its own reset value at the first edge
+after release.
+
+Verification
+------------
+You run the testbench and the reset test with ``make ctrl-sim``. The script
+``tools/ctrl_sim.py`` compiles ``rtl/cs_ctrl_tb.sv`` and ``rtl/cs_ctrl_reset_tb.sv`` with
+``iverilog -g2012``, runs them and prints two figures, ``failures`` and ``reset_unknowns``. Both must be 0. The script exits with an error when a bench cannot be
+compiled, crashes, times out or does not print its figure.
+
+The testbench connects cs_ctrl to the model ``caesura`` in ``model/caesura.sv`` and drives the
+requests at phases drawn from a fixed seed. Every request is made at each sixteenth of the
+clk period and within 0.2 ns of each clk edge. Each miss is printed with its time and counted
+as one failure. The testbench checks the following:
+
+- valid rises exactly 16 periods after pd falls or speed_fast changes, and falls at the
+  same edge at which pd rises or speed_fast changes.
+- pd, speed_fast, valid and range_tag move only at falling clk edges, and range_x8 only at
+  rising edges. Each request reaches its output within four periods.
+- range_tag at each falling edge of smp equals the gain (8 or 2) that the model's output
+  shows against the sampled input while the range changes.
+- Both clock and speed orders are run, and valid is never high while clk runs at 2 MHz with
+  the slow bias.
+- Every sample read while valid is high lies within 0.5 % of full scale (2 V differential)
+  of the gain times the input.
+
+As a check of the testbench itself, clk is also raised to 2 MHz on the slow bias, and most
+x8 samples must then miss the 0.5 % limit.
+
+The reset test asserts rst_n with every input unknown, then with the inputs defined, releases
+it between clk edges and runs cs_ctrl through a wake, a speed change and a range change. It
+counts every output bit that is x or z at each check after reset is first asserted.
+
+The planted fault ``tests/faults/wake_count_15.patch`` sets the wake count to 15. The fault
+check of ``signoff run`` applies it to a copy of the project and expects the ctrl_bench row to
+fail. Applied by hand to a clone, it gave 53 failures, one for each time valid rose early.
+
+Implementation
+--------------
+You run the flow with ``make ctrl-flow``. The script ``flow/ctrl_flow.py`` takes cs_ctrl
+through the stock OpenROAD flow in ``$FLOW_HOME`` with ``flow/config.mk`` and
+``flow/cs_ctrl.sdc``, in a folder of its own under ``build/`` (under the run's folder when
+signoff runs it). The flow repairs timing at the slow and fast corners. The routed block is then
+timed at each corner alone, with a derate of 0.95 early and 1.05 late and the extracted
+parasitics. The script prints the worst of the setup and hold slacks at each corner, and the
+violations left by detailed routing. It exits with an error when the flow fails or a report
+is missing, or when any endpoint other than a synchroniser's first stage is untimed.
+
+The SDC gives clk a period of 500 ns (2 MHz). The requests and rst_n are declared asynchronous
+with false paths. The outputs have 20 ns output delays, against the rising edge of clk for
+those that the converter reads and against the falling edge for range_x8.
+
+The results below come from ``signoff sim signoff/caesura.toml ctrl_flow``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack
+     - Hold slack
+   * - slow (1.08 V, 125 C)
+     - 227.9 ns
+     - 0.409 ns
+   * - fast (1.32 V, -40 C)
+     - 228.5 ns
+     - 0.142 ns
+
+The block holds 16 registers in 81 cells, 5 of them hold buffers, over 1374 um\ :sup:`2` of
+a 95 um by 95 um die. Detailed routing leaves no violations. The flow and the timing take
+about 51 CPU-seconds on two cores.
