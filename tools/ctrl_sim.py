@@ -8,6 +8,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,15 +46,24 @@ def run_bench(top, image, folder):
     with open(folder / f"{top}.log", "w") as log:
         process = subprocess.Popen(["vvp", "-n", str(image)], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            log.write(line)
-            lines.append(line)
-            print(f"# {top}: {line.rstrip()}", flush=True)
-        try:
-            status = process.wait(timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
+        timed_out = threading.Event()
+
+        def stop():
+            timed_out.set()
             process.kill()
-            raise SimError(f"{top} ran for more than {TIMEOUT_S} s") from None
+
+        watchdog = threading.Timer(TIMEOUT_S, stop)
+        watchdog.start()
+        try:
+            for line in process.stdout:
+                log.write(line)
+                lines.append(line)
+                print(f"# {top}: {line.rstrip()}", flush=True)
+            status = process.wait()
+        finally:
+            watchdog.cancel()
+    if timed_out.is_set():
+        raise SimError(f"{top} was stopped after {TIMEOUT_S} s")
     if status != 0:
         raise SimError(f"vvp exits with {status} on {top}")
     return "".join(lines)
