@@ -101,6 +101,9 @@ echo "@unit $&cunit"
 noise v(outp,outn) vref dec 20 1 1g 1
 print all > noise_p2.txt
 
+* write the density of the p2 output noise, which is in noise1 as this is the first .noise
+wrdata noise_p2_density.txt noise1.onoise_spectrum
+
 * p1 state
 alterparam ph2 = 0
 reset
