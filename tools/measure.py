@@ -116,13 +116,19 @@ def wake_error(woken, reference, first, last, limit_pct_fs):
     return max(100.0 * abs(sample.vout - level) / FULL_SCALE_V for sample in judged)
 
 
-def thd_dbc(samples, cycles, harmonics=(2, 3, 4, 5)):
-    """THD of a coherent record, harmonics folded into the first Nyquist zone."""
+def spectrum(samples):
+    """Power in each bin of a coherent record, DC removed and no window."""
     values = np.asarray(samples, dtype=float)
     count = values.size
     if count < 8:
         raise WaveError(f"{count} samples are too few for a spectrum")
-    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    return np.abs(np.fft.rfft(values - values.mean())) ** 2
+
+
+def thd_dbc(samples, cycles, harmonics=(2, 3, 4, 5)):
+    """THD of a coherent record, harmonics folded into the first Nyquist zone."""
+    power = spectrum(samples)
+    count = len(samples)
 
     def folded(order):
         index = (order * cycles) % count

@@ -131,7 +131,7 @@ BENCHES = {
 }
 
 
-def main(argv=None):
+def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -143,6 +143,11 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=29)
     parser.add_argument("--periods", type=int, default=16, help="periods after release within which the output must settle")
     parser.add_argument("--last", type=int, default=20)
+    return parser
+
+
+def main(argv=None):
+    parser = arguments()
     args = parser.parse_args(argv)
     if args.vddd is None:
         parser.error("the digital supply is unknown: give --vddd or set SIGNOFF_VDDD")
