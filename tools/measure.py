@@ -125,16 +125,17 @@ def spectrum(samples):
     return np.abs(np.fft.rfft(values - values.mean())) ** 2
 
 
+def harmonic_bin(order, cycles, count):
+    """Bin of a harmonic of a coherent record, folded into the first Nyquist zone."""
+    index = (order * cycles) % count
+    return min(index, count - index)
+
+
 def thd_dbc(samples, cycles, harmonics=(2, 3, 4, 5)):
     """THD of a coherent record, harmonics folded into the first Nyquist zone."""
     power = spectrum(samples)
     count = len(samples)
-
-    def folded(order):
-        index = (order * cycles) % count
-        return min(index, count - index)
-
-    bins = [folded(order) for order in harmonics]
+    bins = [harmonic_bin(order, cycles, count) for order in harmonics]
     if cycles in bins or 0 in bins:
         raise WaveError(f"a harmonic of {cycles} cycles in {count} samples folds onto the signal or DC")
     return 10.0 * np.log10(sum(power[index] for index in bins) / power[cycles])
