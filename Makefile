@@ -21,9 +21,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(SCHEMATICS)
 	  --rcfile $(XSCHEMRC) -o ../build/xschem $*.sch >../build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
 
-# Install the Python packages that the measurement scripts and their tests import
+# Install the Python packages that the measurement and plot scripts and their tests import
 pydeps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 signoff: netlists extract pydeps
 	signoff run signoff/caesura.toml
@@ -44,6 +44,11 @@ layout:
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py
+
+# Draw the datasheet plots at tt from the last sign-off run, and the layout picture
+.PHONY: plots
+plots: pydeps layout-plot
+	$(PYTHON) tools/plots.py build/signoff/caesura
 
 # Extract the drawn amplifier with the sign-off command and merge the fingers that Magic
 # extracts one by one, which would otherwise triple the devices of every channel transient.

@@ -3,7 +3,7 @@ import os
 import pya
 
 gds = os.environ.get("GDS", "build/layout/ota.gds")
-png = os.environ.get("PNG", "doc/ota_layout.png")
+png = os.environ.get("PNG", "doc/plots/ota_layout.png")
 layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # Load the layout with the kit's colours

@@ -6,13 +6,13 @@ generators. It measures 92.4 um by 463.5 um (42,956 um2) and holds the main tele
 amplifier, both gain-boost auxiliaries and the switched-capacitor CMFB with its MIM
 capacitors. Every transistor is a 3.3 V (sg13_hv) device.
 
-.. image:: ../ota_layout.png
+.. image:: ../plots/ota_layout.png
 
 Building and checking
 ---------------------
 You build the layout with ``make layout``, which writes ``build/layout/ota.mag`` with its
 generated cells and ``build/layout/ota.gds`` in a few seconds. ``make layout-plot`` redraws
-``doc/ota_layout.png`` with KLayout. You check the layout with ``signoff run
+``doc/plots/ota_layout.png`` with KLayout. You check the layout with ``signoff run
 signoff/ota.toml --only drc,lvs`` and extract it with ``signoff extract signoff/ota.toml ota``,
 which writes ``build/extracted/ota.spice``. ``python3 layout/wirecap.py`` prints the
 capacitance that extraction adds on the amplifier's main nets.

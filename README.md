@@ -55,7 +55,7 @@ devices, so that a channel transient evaluates about 120 amplifier devices and n
 note on the amplifier layout in `doc/notes/` gives the floorplan and the extracted wiring
 capacitance.
 
-![ota layout](doc/ota_layout.png)
+![ota layout](doc/plots/ota_layout.png)
 
 ## Results
 
