@@ -179,7 +179,7 @@ def plot_settle(run, corner):
     judged, final = normal[-1], long_phase[-1].vout
     print(f"plots:   read {judged.vout:+.6f} V against {final:+.6f} V, {error:.3g} % FS")
 
-    # window from the period before the step to just past the read
+    # show the period before the step up to just past the read
     period = judged.sample_time - normal[-2].sample_time
     start, stop = judged.sample_time - 1.5 * period, judged.read_time + 0.2 * period
     figure, (top, bottom) = new_figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
@@ -267,13 +267,14 @@ def plot_noise(run, corner):
     where = conditions(folder / "run.sp")
     frequency, density = read_density(folder / "noise_p2_density.txt")
 
-    # The density integrates to the p2 total that ngspice printed, within the error of the
-    # trapezoids on a 20-point-per-decade grid.
+    # Check the density against the p2 total that ngspice integrated. The 3 % allows for
+    # trapezoids on 20 points a decade.
     total, sources = terms(folder / "noise_p2.txt")
     integrated = float(np.sqrt(np.trapezoid(density ** 2, frequency)))
     agree(integrated, total, "integrated p2 output noise", relative=0.03)
     leakage = power(sources, LEAKAGE.search)
 
+    # read the shares that the estimate printed
     log = folder / "post.log"
     shares = [("kT/C", printed(log, "kt_c_uv")), ("amplifier, p2", printed(log, "amp_uv")),
               ("p1 on Cf", printed(log, "p1_uv"))]
@@ -449,7 +450,7 @@ def plot_wake(run, corner):
     top.set_ylabel("outp - outn (V)")
     top.legend(loc="lower right")
 
-    # reads against the reference, those outside the plotted range pinned to its edge
+    # plot the reads against the reference, pinning those off the scale to its edge
     deviation = 100.0 * (outputs - level) / FULL_SCALE_V
     span = 3 * band
     pinned = np.clip(deviation, -span, span)
@@ -506,7 +507,7 @@ def main(argv=None):
         plt.close("all")
         return 1
 
-    # write them
+    # write the plots
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     oversized = []
