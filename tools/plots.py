@@ -491,6 +491,9 @@ def main(argv=None):
     parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="these plots alone")
     args = parser.parse_args(argv)
     run = Path(args.run)
+    if not run.is_dir():
+        print(f"plots: no run folder {run} (run signoff first)", file=sys.stderr)
+        return 1
     if not (run / "spec").is_dir():
         print(f"plots: {run} holds no spec folder, so it is not a signoff run", file=sys.stderr)
         return 1

@@ -68,6 +68,9 @@ def test_a_missing_run_folder_fails_and_writes_nothing(tmp_path, capsys):
     print("a run folder that does not exist")
     out = tmp_path / "plots"
     assert plots.main([str(tmp_path / "absent"), "--out", str(out)]) == 1
+    assert "no run folder" in capsys.readouterr().err
+    (tmp_path / "empty").mkdir()
+    assert plots.main([str(tmp_path / "empty"), "--out", str(out)]) == 1
     assert "no spec folder" in capsys.readouterr().err
     assert not out.exists()
 
