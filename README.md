@@ -153,8 +153,8 @@ took 176.0 user and 0.7 system CPU-minutes and 27.2 minutes of wall time.
 
 ## Running it
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 with numpy, scipy and
-pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 with numpy, scipy,
+matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is
 installed on the design machines and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -170,6 +170,31 @@ Run the tests of the measurement scripts:
 ```
 make test
 ```
+
+Draw the datasheet plots from the last sign-off run:
+
+```
+make plots
+```
+
+`tools/plots.py` reads the plots' benches at tt from a run folder (`build/signoff/caesura` by
+default, or the `--out` folder of a `signoff sim`) and writes the plots below into
+`doc/plots/`, next to the layout picture. It recomputes every figure that a plot shows and
+stops with an error before writing any plot when a file is missing or garbled, or when a
+figure differs from the one in the run's log.
+
+| Plot | Bench | Contents |
+|---|---|---|
+| settle.png | settle | x8 step from -0.95 to +0.95 FS with the converter's read, and the error against the tenfold amplify phase |
+| loop_gain.png | ota_loop | Magnitude and phase of the differential loop gain in p2, x8 and x2, 2 MS/s bias |
+| noise.png | noise | Density of the p2 amplifier noise divided by Cs/Cf, and the shares of the estimate |
+| thd.png | thd | Spectrum of the 64 held samples at the input common mode with the higher THD |
+| offset.png | offset | Histograms of the mismatch samples, both ranges and both speeds |
+| wake.png | wake | Output after power-down ends against the running reference, with the 0.1 % FS band and the 16-period mark |
+
+The plots now in `doc/plots/` were drawn from `signoff sim signoff/caesura.toml settle
+ota_loop noise thd wake offset --corner tt --samples 4` on commit 978d27a, so the offset
+histograms hold 4 samples and not the 30 of a sign-off run.
 
 Run each block's shortest bench at the crossings outside the sign-off corners (not part of
 CI, about 30 minutes on eight cores):
