@@ -62,29 +62,6 @@ C {lab_pin.sym} 420 1370 0 0 {name=l33 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 420 1430 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 1400 0 1 {name=l35 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 420 1400 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -400 0 0 {name=MP5 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 -430 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 -370 0 0 {name=l38 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 700 -400 0 1 {name=l39 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 740 -400 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 720 -200 0 0 {name=C1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-C {lab_pin.sym} 720 -230 0 0 {name=l41 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 720 -170 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MN6 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 0 {name=l43 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 740 30 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 0 0 1 {name=l45 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 740 0 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 200 0 0 {name=MP7 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 170 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 230 0 0 {name=l48 sig_type=std_logic lab=inject}
-C {lab_pin.sym} 700 200 0 1 {name=l49 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 740 200 0 0 {name=l50 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 400 0 0 {name=MP8 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 370 0 0 {name=l51 sig_type=std_logic lab=inject}
-C {lab_pin.sym} 740 430 0 0 {name=l52 sig_type=std_logic lab=ncore}
-C {lab_pin.sym} 700 400 0 1 {name=l53 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 740 400 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=MP9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 570 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 630 0 0 {name=l56 sig_type=std_logic lab=pgate}
@@ -173,11 +150,6 @@ T {24 units of Q1} 460 840 0 0 0.2 0.2 {}
 T {matches R3A} 460 1040 0 0 0.2 0.2 {}
 T {0.92 of MP3, centres the outputs on nominal} 460 1240 0 0 0.2 0.2 {}
 T {5 units of 4u/4u, the output unit is 1/5, 4u long for supply rejection} 460 1440 0 0 0.2 0.2 {}
-T {charges kick once the core runs} 780 -360 0 0 0.2 0.2 {}
-T {holds kick low while vdd ramps} 780 -160 0 0 0.2 0.2 {}
-T {rearms kick in power-down} 780 40 0 0 0.2 0.2 {}
-T {closes the start path in power-down} 780 240 0 0 0.2 0.2 {}
-T {start current into ncore, off with kick at vdd} 780 440 0 0 0.2 0.2 {}
 T {parks pgate at vdd} 780 640 0 0 0.2 0.2 {}
 T {parks ngate at vss} 780 840 0 0 0.2 0.2 {}
 T {parks ncore at vss} 780 1040 0 0 0.2 0.2 {}
@@ -197,3 +169,48 @@ T {line to the ota} 1740 40 0 0 0.2 0.2 {}
 T {line to the ota} 1740 240 0 0 0.2 0.2 {}
 T {The core sums vbe/R3 and vt ln 24/R2 on rppd, so the current goes as 1/R and is nearly flat in temperature.} 1680 400 0 0 0.2 0.2 {}
 T {The speed is switched at the output mirrors, so the core and its start-up behave the same in both speeds.} 1680 440 0 0 0.2 0.2 {}
+T {The start-up draws current from pgate whenever the core runs below about half its current, and stops once it passes 0.6 to 0.9 of it. It re-arms after any supply dip.} 1680 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -400 0 0 {name=MP16 l=8u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -430 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 -370 0 0 {name=l202 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 700 -400 0 1 {name=l203 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 740 -400 0 0 {name=l204 sig_type=std_logic lab=vdd}
+T {equals MP3, copies the core current into the sense resistors} 780 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 -200 0 0 {name=RS1 w=1u l=625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 -230 0 0 {name=l205 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 720 -170 0 0 {name=l206 sig_type=std_logic lab=nsplit}
+T {625 squares, alone trips MN17 at 0.6 to 0.9 of the core current} 780 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RS2 w=1u l=525u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 170 0 0 {name=l207 sig_type=std_logic lab=nsplit}
+C {lab_pin.sym} 1040 230 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {525 squares, with RS1 trips MN17 at 0.3 to 0.5 of it} 1100 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 400 0 0 {name=MN21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 370 0 0 {name=l209 sig_type=std_logic lab=nsplit}
+C {lab_pin.sym} 1060 430 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 400 0 1 {name=l211 sig_type=std_logic lab=lowi}
+C {lab_pin.sym} 1060 400 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {shorts RS2 while lowi is high, for hysteresis} 1100 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MN17 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l213 sig_type=std_logic lab=lowi}
+C {lab_pin.sym} 740 30 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 0 0 1 {name=l215 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 740 0 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {trips near its threshold, 2u/1u against the weak load} 780 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 200 0 0 {name=MP18 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 170 0 0 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 230 0 0 {name=l218 sig_type=std_logic lab=lowi}
+C {lab_pin.sym} 700 200 0 1 {name=l219 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 740 200 0 0 {name=l220 sig_type=std_logic lab=vdd}
+T {20u long, a 1.3 to 3.6 uA load, off in power-down} 780 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=MN19 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 370 0 0 {name=l221 sig_type=std_logic lab=lowi}
+C {lab_pin.sym} 740 430 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 400 0 1 {name=l223 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 740 400 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {holds lowi low in power-down} 780 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -200 0 0 {name=MN20 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -230 0 0 {name=l225 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1060 -170 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 -200 0 1 {name=l227 sig_type=std_logic lab=lowi}
+C {lab_pin.sym} 1060 -200 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {10u long, limits the start current drawn from pgate} 1100 -160 0 0 0.2 0.2 {}
