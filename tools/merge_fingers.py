@@ -45,8 +45,8 @@ def parse_mos(fields):
 def merge(lines, units=None):
     """Lines of the netlist with every group of parallel MOS fingers written as one device.
 
-    Fingers are parallel where model, gate, bulk, length and every other parameter agree and
-    the drain and source join the same two nets in either order. Widths, fingers, junction
+    Fingers are parallel where model, gate, bulk, finger width, length and every other parameter
+    agree and the drain and source join the same two nets in either order. Widths, fingers, junction
     areas and perimeters add up, each area staying with its own net. units maps a gate net to
     the fingers of one drawn unit, and fingers on that gate are merged unit by unit.
     """
@@ -60,9 +60,10 @@ def merge(lines, units=None):
             continue
         name, drain, gate, source, bulk, model, parameters = parse_mos(fields)
         others = tuple(sorted((key, text) for key, text in parameters.items() if key not in SUMMED + ("m",)))
-        key = (model.lower(), gate, bulk, frozenset((drain, source)), others)
-        group = groups.get(key)
         fingers = int(round(value(parameters.get("ng", "1"))))
+        finger_width = f"{value(parameters['w']) / fingers:.6g}"
+        key = (model.lower(), gate, bulk, frozenset((drain, source)), finger_width, others)
+        group = groups.get(key)
         unit = units.get(gate.lower())
         if group is not None and unit and group["ng"] + fingers > unit:
             group = None

@@ -49,6 +49,20 @@ def test_other_gates_and_lengths_stay_apart():
     assert parameters(merged["X3"])["l"] == "2u"
 
 
+def test_parallel_devices_of_another_finger_width_stay_apart():
+    lines = [
+        "X0 d g s vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u pre_layout=0",
+        "X1 d g s vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=1u pre_layout=0",
+        "X2 s g d vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=4u ng=2 l=1u pre_layout=0",
+    ]
+    merged = devices(merge(lines))
+    assert sorted(merged) == ["X0", "X1"]
+    assert parameters(merged["X0"])["ng"] == "3"
+    assert float(parameters(merged["X0"])["w"]) == pytest.approx(6e-6)
+    assert parameters(merged["X1"])["ng"] == "1"
+    assert float(parameters(merged["X1"])["w"]) == pytest.approx(4e-6)
+
+
 def test_fingers_on_a_unit_gate_merge_unit_by_unit():
     lines = FINGERS.splitlines()
     extra = [f"X{index} tail a y vdd sg13_hv_pmos ad=1p pd=4u as=2p ps=8u w=10u l=1u pre_layout=0"
