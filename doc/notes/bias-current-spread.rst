@@ -7,8 +7,9 @@ difference of vbe between Q1 and the 24 units of Q2 lies over R2 (152 squares). 
 equal and carry equal currents from MP3 and MP4, so nb follows na and R3B repeats R3A on the
 other side. At tt each branch carries about 5.1 uA, 2.9 uA in R3A and 2.2 uA in R2. MP13 copies
 the core into the diode MN14, whose 4u/4u units feed the output mirrors as before, and its width
-(0.92 of MP3) centres the outputs on their nominal currents. The start-up current now goes into
-ncore, and MN15 parks ncore at vss in power-down. The ports did not change.
+(0.92 of MP3) centres the outputs on their nominal currents. MN15 parks ncore at vss in
+power-down. The ports did not change. The start-up was later replaced (see the note *Bias core
+stalls on a slow supply ramp*).
 
 The old constant-gm core went as 1/R squared and rose with temperature in strong inversion, so
 the rppd corner and the temperature added. It gave 11.5% at tt, 20.3% at ss_hot, 18.8% at
@@ -80,8 +81,8 @@ ff_cold, and 9.3% and 11.7% at ff_hot_lv and ff_hot_hv. It is kept.
 Operating point of the new core
 -------------------------------
 
-The core, like the old one, also balances at zero current, and its start-up works only in a
-transient. In the first whole run with it (the README's run H) ota_loop at ss_cold found the
+The core, like the old one, also balances at zero current, and its first start-up worked only
+in a transient. In the first whole run with it (the README's run H) ota_loop at ss_cold found the
 .op of one case (2 MS/s, x8, p1) only with its second pivot setting, and the operating points
 that the .ac runs of that case repeat failed, so the bench gave no value there. The loop and
 noise decks now set the core's nodes (ncore and pgate at vdd - 1.1 V, ngate, na and nb at
