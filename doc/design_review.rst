@@ -6,7 +6,9 @@ and again later from the specification and the plan alone. Each row gives a fail
 was worked through with numbers, its severity, what was done about it and the test or run that
 now covers it. Rows R11 to R14 come from the second reading, which simulated nothing. Row R15 was found
 while the benches were built. Rows L1 to L12 come from a review of the first landing, which read
-its netlists, benches and measurement code and reran parts of it. Where a part is not built
+its netlists, benches and measurement code and reran parts of it. Rows D1 to D5 come from a
+review of the landing with the amplifier drawn, which ran a whole CI, parts of the channel
+at the corners and the bias cell on slow supply ramps. Where a part is not built
 yet, the rule is written into that part's description and the case is held in
 ``signoff/pending``.
 
@@ -225,3 +227,28 @@ yet, the rule is written into that part's description and the case is held in
        and is nearly flat in temperature.
      - Rows of the project's own: ota_saturation_margin, clock_advance, clock_nonoverlap and
        bias_spread, and the crossings.
+   * - D1
+     - With pd low and vdd ramped in 20 us or 200 us, the bias core stays at 0.01 to 4 uA in
+       many mismatch samples at tt and ss_cold, because the old start-up fired once, early in
+       the ramp, and only pd re-armed it.
+     - Serious
+     - The start-up copies the core current into a sense resistor and draws current from pgate
+       while it is below 0.3 to 0.5 of nominal, until it passes 0.6 to 0.9 of it, so it also
+       re-arms after a supply dip. At the nominal current it is off and the outputs do not move.
+     - bias_ramp bench (20 us and 200 us ramps and a dip to 1 V), rows bias_ramp (30 samples at
+       tt and ss_cold) and bias_ramp_corners, the fault bias_injector_off, and the note *Bias
+       core stalls on a slow supply ramp*.
+   * - D4
+     - The summing node measures 4.75 pF at the sampling instant (Cp 1.77 pF against the plan's
+       0.9 pF) because the input pair grew for offset, so kT/C is 86 of the 100.8 uV at ss_hot.
+     - Minor
+     - The noise budget uses the measured capacitance. The unit capacitor is the lever for the
+       stretch row of 100 uV, which stays missed and gates nothing.
+     - noise bench (kt_c_uv), and the row noise_x8_stretch in ``signoff/pending``.
+   * - D5
+     - The finger merge keyed on total width, so two parallel devices of different finger width
+       would become one device with an averaged finger.
+     - Minor
+     - The merge key holds the finger width. The extracted amplifier merges exactly as before
+       (132 devices from 413).
+     - The test of two parallel devices of different finger width in the finger merge's tests.
