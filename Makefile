@@ -68,7 +68,7 @@ extract: layout netlists pydeps
 # Run each block's shortest bench at the crossings outside the sign-off corners. The results,
 # failures too, go to build/crossings/ and are recorded in doc/crossings.rst.
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_hv,tt_mim_low,tt_mim_high,ss_hot_mim_low
-CROSSING_BENCHES := ota_loop noise bias_start clock boot_stress settle
+CROSSING_BENCHES := ota_loop noise bias_start bias_ramp clock boot_stress settle
 .PHONY: crossings
 crossings: netlists pydeps
 	@mkdir -p build/crossings
