@@ -6,8 +6,9 @@ carries the whole 0.9 Vpp input and its error does not cancel against the other 
 3.0 V the thd bench gives -69.1 dBc at ss_hot, with HD2 on top, against -79.6 dBc at tt.
 The row thd_x2 is set at tt only (at most -66 dBc), so no row fails. The aim was -75 dBc at
 ss_hot and ss_cold, at vicm 0.5 and 1.5 V, with the single-sided drive of the bench left as
-it is. The aim was not reached at ss_hot, and the attempt was withdrawn. The switch is the
-one described in the note on the boot switch's terminal voltages.
+it is. The attempt below reached it at ss_cold and missed it at ss_hot by 2.2 to 2.4 dB, with
+every other row still met, and it is kept. The switch is otherwise the one described in the
+note on the boot switch's terminal voltages.
 
 Cause
 -----
@@ -105,13 +106,15 @@ Lead of p1p and p2p, all        1.28 to 2.54 ns           1.28 to 2.54 ns
 Power, tt, 2 MS/s and 200 kS/s  1.57 and 0.204 mW         1.573 and 0.204 mW
 =============================== ========================= =============================
 
-Every row is still met, but the function figure at tt rose by up to 0.0015 % FS, with the
-samples moved by about 30 uV towards negative outputs, and the non-overlap at ss_hot rose from
-at most 4.09 ns to 4.16 ns, as Mpull discharges the larger gate into p1. Because rows became
-worse and the aim was missed at ss_hot, the schematic was restored to the 8 um switch (commit 6801c69),
-and the branch keeps only this note and the probe. The 32 um switch is the largest single
-step found. To reach -75 dBc at ss_hot, the HD2 from outside the switch must be found and
-removed as well, or the boot level must be raised within the ratings.
+Every row is still met. The function figure at tt rose by up to 0.0015 % FS (limit 0.5),
+with the samples moved by about 30 uV towards negative outputs, and the non-overlap at ss_hot
+rose from at most 4.09 ns to 4.16 ns (limit 5), as Mpull discharges the larger gate into p1.
+The switch was first restored to 8 um for those two moves (commit 6801c69). Both are small
+against their limits, and THD improves by 3.5 to 5 dB at every corner, so the 32 um switch was
+applied again on the channel with the new bias start-up. The transient benches at the four
+corners were then run on it, as recorded in the document *Crossings*. The 32 um switch is the
+largest single step found. To reach -75 dBc at ss_hot, the HD2 from outside the switch must
+be found and removed as well, or the boot level must be raised within the ratings.
 
 Runs
 ----
