@@ -1,8 +1,12 @@
 * Channel power-up: supplies and references from zero
 
 * supplies
+* The 1.2 V rail comes through 10 ohm with 50 pF of decoupling, as the references do. Fed
+* straight from an ideal source, its current at rest is the level shifters' leakage, which
+* the solver had to converge to abstol at every clock edge, and thd at ff_cold stopped there.
 vdd vdd 0 pwl(0 0 200n {vdd})
-vddd vddd 0 pwl(0 0 200n {vddd})
+vddd vddd_level 0 pwl(0 0 200n {vddd})
+xsupplyd vddd vddd_level reference
 
 * references
 vcmi_level vcmi_level 0 pwl(0 0 200n 1.6)
