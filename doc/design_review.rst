@@ -238,6 +238,27 @@ yet, the rule is written into that part's description and the case is held in
      - bias_ramp bench (20 us and 200 us ramps and a dip to 1 V), rows bias_ramp (30 samples at
        tt and ss_cold) and bias_ramp_corners, the fault bias_injector_off, and the note *Bias
        core stalls on a slow supply ramp*.
+   * - D2
+     - thd at ff_cold with vicm 1.5 V stops at 21.75 us, at a rising clock edge, with "timestep
+       too small" on vddd#branch. The 1.2 V rail's only load is the level shifters' input
+       inverters, so at rest its ideal source carries 15 fA, an unknown that the solver must
+       hold to abstol through each edge.
+     - Serious
+     - The shared power-up include feeds the 1.2 V rail through 10 ohm with 50 pF of
+       decoupling, as the references are fed. No tolerance changed.
+     - Every transient bench (function, settle, thd, offset with four samples, wake, power) run
+       once at the four corners, in the document *Crossings*, and the note *Transient stops at a
+       clock edge at ff_cold*.
+   * - D3
+     - Under the single-sided shunt drive one boot switch carries the whole swing, and THD at
+       3.0 V is -69.1 dBc at ss_hot and -72.5 dBc at ss_cold with HD2 on top. The body effect
+       of Msw dominates: its threshold rises with the input at a fixed Vgs.
+     - Minor
+     - Msw is 32 um with a 2.4 pF boot capacitor, which gains 3.5 to 5 dB at every corner
+       (-72.6 dBc at ss_hot, -76.3 dBc at ss_cold). The aim of -75 dBc at ss_hot is missed,
+       because part of the HD2 comes from outside the switch and HD3 sits at -79 dBc there.
+     - thd at the four corners in the document *Crossings*, the note *Second harmonic of the
+       single-sided input at 3.0 V*, and ``signoff/pending``.
    * - D4
      - The summing node measures 4.75 pF at the sampling instant (Cp 1.77 pF against the plan's
        0.9 pF) because the input pair grew for offset, so kT/C is 86 of the 100.8 uV at ss_hot.
