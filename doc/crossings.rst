@@ -25,6 +25,7 @@ The figures come from ``signoff sim benches/crossings.toml`` on 2026-12-22, afte
 to the bias core, the PMOS cascodes' reference and the boot switch. ota_loop, noise and
 bias_start ran on commit 7dd3cbb, settle and clock on commit e0bcfcd, and boot_stress at both
 ends of the input common mode, with the exact maximum of its testbench, on commit 79d99e9.
+bias_start and bias_ramp ran again on commit f8aabc7, with the bias start-up that re-arms.
 The boot switch change does not touch the first three benches. The amplifier is its extracted
 layout, and every other block is its schematic. The rows named are the channel's rows, and
 the row limits are the specification's or the project's own.
@@ -40,12 +41,51 @@ ota_loop    cm_pm_deg                 85.9 at ss_cold_hv         met (45)
 ota_loop    boost_pm_deg              57.6 at ss_cold_hv         met (45)
 ota_loop    sat_margin_v              0.124 at ff_hot_lv         met (0.1)
 noise       input_noise_uv (estimate) 114.7 at ff_hot_lv         met (120), stretch (100) missed
-bias_start  start_ns                  833 at ff_hot_hv           met (2000)
+bias_start  start_ns                  850 at ff_hot_hv           met (2000)
 bias_start  spread_pct                11.7 at ff_hot_hv          met (15)
+bias_ramp   ramp_start_us             0 at every crossing        met (2)
 clock       lead_ns                   1.45 at tt_mim_low         met (1 to 3)
 clock       overlap_ns                2.71 at tt_mim_low         met (2 to 5)
 boot_stress overstress_v              0 at four crossings        met (0)
 =========== ========================= ========================== ===============================
+
+Transient benches at the four corners
+-------------------------------------
+
+CI runs the long channel transients only where their rows are set, so thd and power run at tt
+alone. Every transient bench was therefore run once at each of the four sign-off corners,
+outside CI, with ``signoff sim -j 8 signoff/caesura.toml function settle thd offset wake power
+boot_stress clock --corner tt,ss_hot,ss_cold,ff_cold --samples 4`` on commit d603e98 (the bias
+start-up that re-arms, the 32 um boot switch and the 1.2 V rail behind its decoupling). That
+command also gave function and settle mismatch samples, and the run was stopped while settle's
+samples ran, after every run below had finished. thd, wake and power got no samples. Every run
+listed completed, with no "timestep too small".
+
+========== =========================== ========= ========= ========= =========
+Bench      Figure                      tt        ss_hot    ss_cold   ff_cold
+========== =========================== ========= ========= ========= =========
+function   error_pct_fs, vicm 0.5 V    0.0191    0.0100    0.0173    0.0233
+function   error_pct_fs, vicm 1.5 V    0.0203    0.0125    0.0160    0.0249
+settle     error_x8_pct_fs             0.000020  0.0046    0.00011   0.0000087
+settle     error_x2_pct_fs             0.0000060 0.000029  0.00014   0.0000032
+thd        thd_dbc, vicm 0.5 V         -84.3     -72.8     -76.6     -95.2
+thd        thd_dbc, vicm 1.5 V         -84.1     -72.4     -76.2     -95.8
+offset     largest of 4 samples, x2    1.35 mV   1.29 mV   1.30 mV   1.43 mV
+wake       error_pct_fs                0.00084   0.0053    0.015     0.00027
+power      fast_mw                     1.59      1.29      1.28      1.97
+power      slow_mw                     0.229     0.184     0.184     0.286
+boot_stress overstress_v, both vicm    0         -0.3      -0.3      0
+clock      overlap_ns                  3.20      4.16      3.71      2.52
+========== =========================== ========= ========= ========= =========
+
+The 16 function runs with mismatch gave 0.18 to 0.52 % FS, because the function row compares
+each sample with the ideal gain and a mismatch sample adds its offset. The offset rows judge
+that offset on its own. The function row itself has no samples.
+
+Before the 1.2 V rail went behind its decoupling, thd at ff_cold with vicm 1.5 V stopped at
+21.75 us (see the note *Transient stops at a clock edge at ff_cold*). THD at ss_hot and ss_cold
+is lower than at tt because of the body effect of the boot switch at 3.0 V (see the note
+*Second harmonic of the single-sided input at 3.0 V*). The specification sets THD at tt only.
 
 What changed since the first run
 --------------------------------
