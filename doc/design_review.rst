@@ -255,7 +255,8 @@ yet, the rule is written into that part's description and the case is held in
        of Msw dominates: its threshold rises with the input at a fixed Vgs.
      - Minor
      - Msw is 32 um with a 2.4 pF boot capacitor, which gains 3.5 to 5 dB at every corner
-       (-72.6 dBc at ss_hot, -76.3 dBc at ss_cold). The aim of -75 dBc at ss_hot is missed,
+       (-72.4 to -72.8 dBc at ss_hot and -76.2 to -76.6 dBc at ss_cold in the four-corner run
+       of the document *Crossings*). The aim of -75 dBc at ss_hot is missed,
        because part of the HD2 comes from outside the switch and HD3 sits at -79 dBc there.
      - thd at the four corners in the document *Crossings*, the note *Second harmonic of the
        single-sided input at 3.0 V*, and ``signoff/pending``.
