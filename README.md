@@ -23,10 +23,10 @@ hands a settled 2 Vpp differential output to the chip's 10-bit converter. It run
 
 | Cell | Source | Contents |
 |---|---|---|
-| boot_switch | xschem/boot_switch.sch | Bootstrapped NMOS input switch with 0.6 pF boot capacitor, control levels one threshold below vdd |
+| boot_switch | xschem/boot_switch.sch | Bootstrapped 32 um NMOS input switch with 2.4 pF boot capacitor, control levels one threshold below vdd |
 | cap_array | xschem/cap_array.sch | Cs, Cf, S2, S3, S5, the x2 T-switches and the p1 range latch |
 | ota | xschem/ota.sch | Telescopic amplifier, two folded-cascode boost auxiliaries, SC CMFB |
-| bias | xschem/bias.sch | Core of a vbe and a difference of vbe over rppd, with start-up and power-down, 10:1 output scaling |
+| bias | xschem/bias.sch | Core of a vbe and a difference of vbe over rppd, with a start-up that injects whenever the core current is low, power-down, 10:1 output scaling |
 | clkgen | xschem/clkgen.sch | Non-overlapping p1 and p2 with advanced-edge copies p1p and p2p |
 | lvlshift | xschem/lvlshift.sch | 1.2 V to 3.3 V level shifter |
 | channel | spice/channel.spice | The leaf cells wired to the top ports |
