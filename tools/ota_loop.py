@@ -108,6 +108,23 @@ vsetn setn 0 {vcmo-swing}
 lsetn outn setn 1e12"""
 
 
+def setup_lines(tag, settings):
+    """Control lines that set up one case and print its operating point."""
+    values = {"fast": 1, "x8": 1, "ph2": 1, "swing": 0} | settings
+    lines = [f"echo @case {tag}"]
+    lines.extend(f"alterparam {key} = {value}" for key, value in values.items())
+    lines.extend(["reset", "let opok = 0"])
+    for attempt, (relative, absolute) in enumerate(PIVOTS, 1):
+        guard = [] if attempt == 1 else ["if opok = 0"]
+        lines.extend(guard + [f"echo @attempt {attempt} pivrel {relative:g} pivtol {absolute:g}",
+                              f"option pivrel={relative:g} pivtol={absolute:g}", "op", "let opok = v(xp) gt 0"])
+        lines.extend(["end"] if guard else [])
+    for name, expression in [("xp", "v(xp)"), ("xn", "v(xn)"), ("outp", "v(outp)"), ("outn", "v(outn)"),
+                             ("vcmi", "v(vcmi)"), ("vcmo", "v(vcmo)"), ("r8", "v(xcap.r8)"), ("vbref", "v(vbref)")]:
+        lines.extend([f"let op_{name} = {expression}", f"echo @op {name} $&op_{name}"])
+    return lines
+
+
 def control_block(folder, stack, loops):
     lines = [".control", "set num_threads=1"]
 
@@ -117,24 +134,9 @@ def control_block(folder, stack, loops):
     saved += [f"i({source})" for sources, _, _ in LOOPS.values() for source in sources]
     lines.append("save " + " ".join(dict.fromkeys(saved)))
 
-    # set up one case and print its operating point
-    def setup(tag, settings):
-        values = {"fast": 1, "x8": 1, "ph2": 1, "swing": 0} | settings
-        lines.append(f"echo @case {tag}")
-        lines.extend(f"alterparam {key} = {value}" for key, value in values.items())
-        lines.extend(["reset", "let opok = 0"])
-        for attempt, (relative, absolute) in enumerate(PIVOTS, 1):
-            guard = [] if attempt == 1 else ["if opok = 0"]
-            lines.extend(guard + [f"echo @attempt {attempt} pivrel {relative:g} pivtol {absolute:g}",
-                                  f"option pivrel={relative:g} pivtol={absolute:g}", "op", "let opok = v(xp) gt 0"])
-            lines.extend(["end"] if guard else [])
-        for name, expression in [("xp", "v(xp)"), ("xn", "v(xn)"), ("outp", "v(outp)"), ("outn", "v(outn)"),
-                                 ("vcmi", "v(vcmi)"), ("vcmo", "v(vcmo)"), ("r8", "v(xcap.r8)"), ("vbref", "v(vbref)")]:
-            lines.extend([f"let op_{name} = {expression}", f"echo @op {name} $&op_{name}"])
-
     # inject at each break, voltage then current, and write the responses
     for tag, _, settings in cases() if loops else ():
-        setup(tag, settings)
+        lines.extend(setup_lines(tag, settings))
 
         # skip the sweeps, which would each repeat a failed .op
         lines.append("if opok")
@@ -158,7 +160,7 @@ def control_block(folder, stack, loops):
 
     # read each stacked device's margin over its saturation voltage
     for tag, _, settings in () if loops else swings():
-        setup(tag, settings)
+        lines.extend(setup_lines(tag, settings))
         for group, devices in stack.items():
             for device in devices:
                 kind = "nsg13_hv_pmos" if device.pmos else "nsg13_hv_nmos"

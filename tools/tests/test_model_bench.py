@@ -1,0 +1,120 @@
+"""Tests of the model bench's measurements on records with known answers."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+TOOLS = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(TOOLS))
+
+from model_bench import (  # noqa: E402
+    PERIOD,
+    SNDR_COUNT,
+    SNDR_CYCLES,
+    STEPS,
+    BenchError,
+    fill,
+    pwl,
+    slew_rate,
+    sndr_db,
+    staircase,
+)
+
+
+def write_step(path, time, output):
+    columns = np.column_stack([time, output / 2, time, -output / 2])
+    np.savetxt(path, columns)
+
+
+def test_sndr_of_a_sine_with_known_noise():
+    print("coherent sine of 1 V peak with 1 mV rms of white noise: SNDR 57.0 dB")
+    generator = np.random.default_rng(7)
+    index = np.arange(SNDR_COUNT)
+    sine = np.sin(2 * np.pi * SNDR_CYCLES * index / SNDR_COUNT)
+    record = sine + 1e-3 * generator.standard_normal(SNDR_COUNT)
+    assert abs(sndr_db(record) - 20 * math.log10(math.sqrt(0.5) / 1e-3)) < 0.3
+
+
+def test_sndr_counts_a_harmonic():
+    print("a third harmonic 40 dB below the signal and no noise: SNDR 40 dB")
+    index = np.arange(SNDR_COUNT)
+    sine = np.sin(2 * np.pi * SNDR_CYCLES * index / SNDR_COUNT)
+    third = 0.01 * np.sin(2 * np.pi * (3 * SNDR_CYCLES % SNDR_COUNT) * index / SNDR_COUNT)
+    assert abs(sndr_db(sine + third) - 40.0) < 0.01
+
+
+def test_sndr_ignores_dc():
+    print("the same sine on 1 V of DC")
+    index = np.arange(SNDR_COUNT)
+    sine = np.sin(2 * np.pi * SNDR_CYCLES * index / SNDR_COUNT)
+    third = 0.01 * np.sin(2 * np.pi * (3 * SNDR_CYCLES % SNDR_COUNT) * index / SNDR_COUNT)
+    assert abs(sndr_db(1.0 + sine + third) - 40.0) < 0.01
+
+
+def test_slew_rate_of_a_ramp(tmp_path):
+    print("a 1 V step that ramps at 40 V/us, then holds")
+    time = np.linspace(0, 150e-9, 3001)
+    output = np.clip((time - 10e-9) * 40e6, 0, 1.0)
+    write_step(tmp_path / "slew_1.txt", time, output)
+    rate, step = slew_rate(tmp_path / "slew_1.txt", 1)
+    assert abs(rate / 40e6 - 1) < 0.01
+    assert abs(step - 1.0) < 1e-6
+
+
+def test_slew_rate_of_a_falling_exponential(tmp_path):
+    print("a -1 V exponential step with a 20 ns time constant: fastest rate 50 V/us")
+    time = np.linspace(0, 150e-9, 3001)
+    output = -np.where(time > 10e-9, 1 - np.exp(-(time - 10e-9) / 20e-9), 0.0)
+    write_step(tmp_path / "slew_1.txt", time, output)
+    rate, _ = slew_rate(tmp_path / "slew_1.txt", 1)
+    assert 45e6 < rate < 50e6
+
+
+def test_slew_rate_needs_a_step(tmp_path):
+    print("an output that did not move must fail")
+    time = np.linspace(0, 150e-9, 3001)
+    write_step(tmp_path / "slew_1.txt", time, np.zeros_like(time))
+    with pytest.raises(BenchError):
+        slew_rate(tmp_path / "slew_1.txt", 1)
+
+
+def test_slew_rate_of_a_missing_or_garbled_file(tmp_path):
+    print("a missing file and a file of the wrong shape must fail")
+    with pytest.raises(BenchError):
+        slew_rate(tmp_path / "slew_0.txt", 0)
+    (tmp_path / "slew_0.txt").write_text("1 2\n3 4\n")
+    with pytest.raises(BenchError):
+        slew_rate(tmp_path / "slew_0.txt", 0)
+
+
+def test_staircase_levels():
+    print("16 levels in x8 from -0.9 FS to +0.9 FS, between zero-input conversions in x8 and x2")
+    levels, judged = staircase()
+    assert len(judged) == STEPS
+    steps = [levels[index] for index in judged]
+    assert all(x8 == 1 for _, x8 in steps)
+    assert steps[0][0] == pytest.approx(-0.1125) and steps[-1][0] == pytest.approx(0.1125)
+    assert all(later[0] > earlier[0] for earlier, later in zip(steps, steps[1:]))
+    assert all(levels[index] == (0.0, 1) for index in range(judged[0]))
+    assert levels[-1] == (0.0, 0) and levels[-2] == (0.0, 0)
+
+
+def test_pwl_changes_in_mid_p2():
+    print("each level starts a quarter period after the clock's falling edge before its sample")
+    text = pwl([0.0, 0.5, -0.25])
+    values = [float(word) for word in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[0] == 0 and levels[0] == 0
+    assert times[1] == pytest.approx(1.25 * PERIOD - 0.5e-9) and levels[1] == 0
+    assert times[2] == pytest.approx(1.25 * PERIOD + 0.5e-9) and levels[2] == 0.5
+    assert times[4] == pytest.approx(2.25 * PERIOD + 0.5e-9) and levels[4] == -0.25
+
+
+def test_fill_fails_on_a_missing_name():
+    print("a template without one of the names must fail")
+    assert fill("a $cells b", cells="x") == "a x b"
+    with pytest.raises(BenchError):
+        fill("a $cells b", cells="x", levels="y")
