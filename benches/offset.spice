@@ -6,8 +6,8 @@ offset: input-referred offset of one mismatch sample, zero input
 * The run powers up from zero charge at 2 MS/s and takes ten conversions, x2 from the ninth.
 * The bias then falls to its slow setting while four more 2 MS/s periods run, so that the
 * CMFB reaches its slow level in small steps, and from tslow the clock runs at 200 kS/s with
-* two x8 conversions and two x2. The slow conversions agree within microvolts from the first
-* one, so none is dropped as warm-up.
+* one x8 conversion and one x2. The slow conversions agree within about a microvolt from the
+* first one, so one of each range is enough and none is dropped as warm-up.
 .param tfast=500n tslow=7u tslowper=5u
 
 * supplies and references
@@ -26,7 +26,7 @@ vclk clk_d clk_fast pulse(0 {vddd} {tslow+tslowper/2-0.5n} 1n 1n {tslowper/2-1n}
 vrange range_d 0 pwl(0 0 200n {vddd}
 + {8*tfast+tfast/2-0.5n} {vddd} {8*tfast+tfast/2+0.5n} 0
 + {12*tfast+tfast/2-0.5n} 0 {12*tfast+tfast/2+0.5n} {vddd}
-+ {tslow+2*tslowper+tslowper/2-0.5n} {vddd} {tslow+2*tslowper+tslowper/2+0.5n} 0)
++ {tslow+tslowper+tslowper/2-0.5n} {vddd} {tslow+tslowper+tslowper/2+0.5n} 0)
 vspeed speed_d 0 pwl(0 0 200n {vddd} 5.3u {vddd} 5.301u 0)
 vpd pd_d 0 0
 xdclk clk clk_d driver
@@ -47,7 +47,7 @@ save v(clk) v(vsig) v(range_x8) v(speed_fast) v(smp) v(outp) v(outn)
 * run both speeds in one record
 * The maximum step stays at the 2 MS/s runs' 10 ns throughout. With 20 ns the start-up of the
 * CMFB in the second conversion stopped with "timestep too small".
-tran 1n 29.65u 0 10n uic
+tran 1n 19.65u 0 10n uic
 rusage time
 wrdata offset.dat v(clk) v(vsig) v(range_x8) v(speed_fast) v(smp) v(outp) v(outn)
 .endc
