@@ -50,10 +50,14 @@ layout:
 layout-plot: layout
 	klayout -zz -r layout/plot.py
 
-# Draw the datasheet plots at tt from the last sign-off run, and the layout picture
+# Draw the datasheet plots at tt from a sign-off run, and the layout picture. RUN is the run's
+# folder and RUN_NAME its name in the plots' titles (the folder when it is not given), for
+# example make plots RUN=build/run-n/caesura RUN_NAME="run N".
+RUN ?= build/signoff/caesura
+RUN_NAME ?=
 .PHONY: plots
 plots: pydeps layout-plot
-	$(PYTHON) tools/plots.py build/signoff/caesura
+	$(PYTHON) tools/plots.py $(RUN) $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 # Extract the drawn amplifier with the sign-off command and merge the fingers that Magic
 # extracts one by one, which would otherwise triple the devices of every channel transient.

@@ -97,8 +97,8 @@ def conditions(deck):
     return found
 
 
-def describe(corner, where, extra=""):
-    return f"{corner}{extra}, {where['vdd']:g} V, {where['temp']:g} C"
+def describe(corner, where, name, extra=""):
+    return f"{corner}{extra}, {where['vdd']:g} V, {where['temp']:g} C, {name}"
 
 
 def labelled(log, name):
@@ -164,7 +164,7 @@ def new_figure(rows=1, columns=1, **options):
 
 # settling step
 
-def plot_settle(run, corner):
+def plot_settle(run, corner, name):
     folder = corner_folder(run, "settle", corner)
     where = conditions(folder / "run.sp")
     vddd = where["vddd"]
@@ -206,7 +206,7 @@ def plot_settle(run, corner):
     bottom.set_ylabel("error (% FS)")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="lower left")
-    top.set_title(f"x8 step, -0.95 to +0.95 FS, simulated at {describe(corner, where)}\n"
+    top.set_title(f"x8 step, -0.95 to +0.95 FS, simulated at {describe(corner, where, name)}\n"
                   f"settling error at the read {error:.2g} % FS")
     figure.tight_layout()
     return figure
@@ -214,13 +214,13 @@ def plot_settle(run, corner):
 
 # differential loop gain
 
-def plot_loop(run, corner):
+def plot_loop(run, corner, name):
     folder = corner_folder(run, "ota_loop", corner)
     where = conditions(folder / "header.spice")
     margins = labelled(folder / "command.log", "pm_deg")
 
     figure, (top, bottom) = new_figure(2, 1, sharex=True)
-    for tag, name in (("fast_x8_p2", "x8"), ("fast_x2_p2", "x2")):
+    for tag, range_name in (("fast_x8_p2", "x8"), ("fast_x2_p2", "x2")):
         frequency, gain, _ = loop_gain(folder, tag, "differential")
         phase_margin, crossing = margin(frequency, gain)
         if phase_margin is None:
@@ -229,8 +229,8 @@ def plot_loop(run, corner):
         if label not in margins:
             raise PlotError(f"{folder / 'command.log'}: no pm_deg for {label}")
         agree(phase_margin, margins[label], f"{label} phase margin", relative=0, absolute=0.006)
-        print(f"plots:   {name}: {phase_margin:.2f} deg at {crossing / 1e6:.2f} MHz")
-        text = f"{name}, {phase_margin:.1f} deg at {crossing / 1e6:.1f} MHz"
+        print(f"plots:   {range_name}: {phase_margin:.2f} deg at {crossing / 1e6:.2f} MHz")
+        text = f"{range_name}, {phase_margin:.1f} deg at {crossing / 1e6:.1f} MHz"
         lines = top.semilogx(frequency, 20 * np.log10(np.abs(gain)), linewidth=1, label=text)
         bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), linewidth=1, color=lines[0].get_color())
         bottom.axvline(crossing, color=lines[0].get_color(), linewidth=0.6, linestyle=":")
@@ -240,7 +240,7 @@ def plot_loop(run, corner):
     bottom.axhline(-180, color="grey", linewidth=0.6)
     bottom.set_ylabel("phase of T (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title(f"Differential loop gain in p2, 2 MS/s bias, simulated at {describe(corner, where)}")
+    top.set_title(f"Differential loop gain in p2, 2 MS/s bias\nsimulated at {describe(corner, where, name)}")
     figure.tight_layout()
     return figure
 
@@ -262,7 +262,7 @@ def read_density(path):
     return frequency, density
 
 
-def plot_noise(run, corner):
+def plot_noise(run, corner, name):
     folder = corner_folder(run, "noise", corner)
     where = conditions(folder / "run.sp")
     frequency, density = read_density(folder / "noise_p2_density.txt")
@@ -300,7 +300,7 @@ def plot_noise(run, corner):
     right.invert_yaxis()
     right.set_xlabel("input-referred (uV rms)")
     right.legend(loc="lower right")
-    figure.suptitle(f"Input-referred noise, x8, 2 MS/s, simulated at {describe(corner, where)}", fontsize=9)
+    figure.suptitle(f"Input-referred noise, x8, 2 MS/s, simulated at {describe(corner, where, name)}", fontsize=9)
     figure.tight_layout()
     return figure
 
@@ -328,7 +328,7 @@ def thd_record(folder):
     return where, values, args.cycles, period, thd
 
 
-def plot_thd(run, corner):
+def plot_thd(run, corner, name):
     records = {vicm: thd_record(folder) for vicm, folder in variants(run, "thd", corner, "vicm").items()}
     for vicm, record in records.items():
         print(f"plots:   vicm {vicm} V: {record[-1]:.2f} dBc")
@@ -347,7 +347,7 @@ def plot_thd(run, corner):
     axes.set_xlim(0, frequency[-1] / 1e3)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("power (dBc)")
-    axes.set_title(f"Held output, x2, 1.8 Vpp, simulated at {describe(corner, where, f', vicm {vicm} V')}\n"
+    axes.set_title(f"Held output, x2, 1.8 Vpp, simulated at {describe(corner, where, name, f', vicm {vicm} V')}\n"
                    f"{len(values)} samples, {cycles} cycles, coherent, no window, THD {thd:.1f} dBc")
     figure.tight_layout()
     return figure
@@ -381,7 +381,7 @@ def logged_sigma(run, row, corner):
     return None
 
 
-def plot_offset(run, corner):
+def plot_offset(run, corner, name):
     values = offset_samples(run, corner)
     count = len(values[OFFSET_FIGURES[0][0]])
     where = conditions(next(iter(variants(run, "offset", corner, "sample").values())) / "run.sp")
@@ -389,10 +389,10 @@ def plot_offset(run, corner):
     edges = np.linspace(-span, span, max(6, min(16, count // 2)) + 1) * 1.05
 
     figure, grid = new_figure(2, 2, sharex=True)
-    for axes, (name, title) in zip(grid.flat, OFFSET_FIGURES):
-        series = np.array(values[name])
+    for axes, (figure_name, title) in zip(grid.flat, OFFSET_FIGURES):
+        series = np.array(values[figure_name])
         sigma = float(np.std(series, ddof=1))
-        row = name.removesuffix("_mv")
+        row = figure_name.removesuffix("_mv")
         logged = logged_sigma(run, row, corner)
         if logged is not None:
             agree(sigma, logged, f"{row} sigma")
@@ -405,14 +405,14 @@ def plot_offset(run, corner):
         axes.set_xlabel("input-referred offset (mV)")
     for axes in grid[:, 0]:
         axes.set_ylabel("samples")
-    figure.suptitle(f"Offset, {count} mismatch samples, simulated at {describe(corner, where)}", fontsize=9)
+    figure.suptitle(f"Offset, {count} mismatch samples, simulated at {describe(corner, where, name)}", fontsize=9)
     figure.tight_layout()
     return figure
 
 
 # wake from power-down
 
-def plot_wake(run, corner):
+def plot_wake(run, corner, name):
     folder = corner_folder(run, "wake", corner)
     where = conditions(folder / "run.sp")
     vddd = where["vddd"]
@@ -467,7 +467,7 @@ def plot_wake(run, corner):
         axes.axvline(1e6 * (deadline - release), color="red", linewidth=0.8, linestyle=":")
     top.annotate(f"{args.periods} periods", (1e6 * (deadline - release), level), textcoords="offset points",
                  xytext=(3, -30), fontsize=7, color="red")
-    top.set_title(f"Wake from power-down, x8, 2 MS/s, simulated at {describe(corner, where)}\n"
+    top.set_title(f"Wake from power-down, x8, 2 MS/s, simulated at {describe(corner, where, name)}\n"
                   f"worst judged read {error:.2g} % FS off the running reference")
     figure.tight_layout()
     return figure
@@ -486,11 +486,13 @@ PLOTS = {
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/caesura", help="folder of a signoff run or sim")
+    parser.add_argument("--name", help="the run's name in every title, for example 'run N' (default: its folder)")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="these plots alone")
     args = parser.parse_args(argv)
     run = Path(args.run)
+    name = args.name or f"run in {run}"
     if not run.is_dir():
         print(f"plots: no run folder {run} (run signoff first)", file=sys.stderr)
         return 1
@@ -502,11 +504,11 @@ def main(argv=None):
     # earlier plots as they were instead of a mix of runs.
     figures = {}
     try:
-        for name in args.only or PLOTS:
-            print(f"plots: {name} from {run} at {args.corner}")
-            figures[name] = PLOTS[name](run, args.corner)
+        for plot in args.only or PLOTS:
+            print(f"plots: {plot} from {run} at {args.corner}, titled {name}")
+            figures[plot] = PLOTS[plot](run, args.corner, name)
     except (PlotError, WaveError, BenchError, EstimateError, OSError, ValueError) as error:
-        print(f"plots: {name}: {error}", file=sys.stderr)
+        print(f"plots: {plot}: {error}", file=sys.stderr)
         plt.close("all")
         return 1
 
@@ -514,8 +516,8 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     oversized = []
-    for name, figure in figures.items():
-        path = out / f"{name}.png"
+    for plot, figure in figures.items():
+        path = out / f"{plot}.png"
         figure.savefig(path, dpi=DPI)
         plt.close(figure)
         size = path.stat().st_size

@@ -95,6 +95,16 @@ def test_offset_histogram_is_small_and_of_the_right_size(tmp_path, capsys):
     assert path.stat().st_size < plots.MAX_BYTES
 
 
+def test_titles_name_the_run_and_the_corner(tmp_path):
+    print("offset and settle plots of a run named run N")
+    run = settle_run(offset_run(tmp_path / "run"), 0.0)
+    offset = plots.plot_offset(run, "tt", "run N")
+    settle = plots.plot_settle(run, "tt", "run N")
+    assert offset._suptitle.get_text().endswith("simulated at tt, 3.3 V, 27 C, run N")
+    assert "simulated at tt, 3.3 V, 27 C, run N" in settle.axes[0].get_title()
+    plots.plt.close("all")
+
+
 def test_offset_sigma_must_match_the_run(tmp_path, capsys):
     print("values.csv holding another sigma than the samples give")
     run = offset_run(tmp_path / "run")
@@ -144,7 +154,7 @@ def test_conditions_come_from_the_deck_header(tmp_path):
     deck.write_text(HEADER + ".param vicm=1.5\n")
     where = plots.conditions(deck)
     assert where == {"temp": 27.0, "vdd": 3.3, "vddd": 1.2}
-    assert plots.describe("tt", where, ", vicm 1.5 V") == "tt, vicm 1.5 V, 3.3 V, 27 C"
+    assert plots.describe("tt", where, "run N", ", vicm 1.5 V") == "tt, vicm 1.5 V, 3.3 V, 27 C, run N"
     deck.write_text(".temp 27\n")
     with pytest.raises(plots.PlotError):
         plots.conditions(deck)

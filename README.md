@@ -4,7 +4,9 @@ Caesura-Shunt is a fully differential switched-capacitor current-sense channel o
 SG13G2 3.3 V devices. It samples the voltage across an external shunt with bootstrapped
 bottom-plate switches, amplifies it by 2 or 8 with a gain-boosted telescopic amplifier, and
 hands a settled 2 Vpp differential output to the chip's 10-bit converter. It runs at
-2 MS/s or, with its bias ten times lower, at 200 kS/s.
+2 MS/s or, with its bias ten times lower, at 200 kS/s. If you integrate it, the
+[datasheet](doc/datasheet.rst) gives its pins, operating conditions, characteristics over the
+corners, timing and modes.
 
 ```
             shunt                  vcmi (S2 on p1p)                     vcmo
@@ -171,17 +173,20 @@ Run the tests of the measurement scripts:
 make test
 ```
 
-Draw the datasheet plots from the last sign-off run:
+Draw the datasheet plots from the last sign-off run, or from another run's folder with the
+run's name for the plots' titles:
 
 ```
 make plots
+make plots RUN=build/run-n/caesura RUN_NAME="run N"
 ```
 
 `tools/plots.py` reads the plots' benches at tt from a run folder (`build/signoff/caesura` by
 default, or the `--out` folder of a `signoff sim`) and writes the plots below into
-`doc/plots/`, next to the layout picture. It recomputes every figure that a plot shows and
-stops with an error before writing any plot when a file is missing or garbled, or when a
-figure differs from the one in the run's log.
+`doc/plots/`, next to the layout picture, which `make plots` redraws from a fresh layout. Each
+title names the corner and the run (the folder when no name is given). The script recomputes
+every figure that a plot shows and stops with an error before writing any plot when a file is
+missing or garbled, or when a figure differs from the one in the run's log.
 
 | Plot | Bench | Contents |
 |---|---|---|
@@ -192,9 +197,8 @@ figure differs from the one in the run's log.
 | offset.png | offset | Histograms of the mismatch samples, both ranges and both speeds |
 | wake.png | wake | Output after power-down ends against the running reference, with the 0.1 % FS band and the 16-period mark |
 
-The plots now in `doc/plots/` were drawn from `signoff sim signoff/caesura.toml settle
-ota_loop noise thd wake offset --corner tt --samples 4` on commit 978d27a, so the offset
-histograms hold 4 samples and not the 30 of a sign-off run.
+The plots now in `doc/plots/` were drawn from run N, the closing `.ci/run` on commit f17d89c,
+so the offset histograms hold the 30 samples of the sign-off run.
 
 Run each block's shortest bench at the crossings outside the sign-off corners (not part of
 CI, about 30 minutes on eight cores):
