@@ -28,19 +28,20 @@ Block diagram
 
 ::
 
-                       shunt                  vcmi                               vcmo
-                         |                      |  S2 (p1p)                        |
-   inp --[boot_switch p1]--+--bp--[Cs 8Cu]------+-- xp --+-----------------+        |
-                           |                             |  ota             |-- outp --> converter
-                    S3 (p2) shorts bp and bn             |  gain-boosted    |-- outn --> (samples on smp)
-                           |                             |  SC CMFB         |
-   inn --[boot_switch p1]--+--bn--[Cs 8Cu]------+-- xn --+-----------------+
-                                                +--[Cf: 1Cu in x8, 4Cu in x2]-- out (each side)
-                                                   S5 shorts outp and outn in p1
+                           shunt               vcmi                   vcmo
+                             |                   | S2 (p1p)             |
+     inp --[boot_switch p1]--+--bp--[Cs 8Cu]-----+-- xp --+-------------+----+
+                             |                            |  ota             |-- outp --> converter
+                     S3 (p2) shorts bp, bn                |  gain-boosted    |-- outn --> (samples on smp)
+                             |                            |  SC CMFB         |
+     inn --[boot_switch p1]--+--bn--[Cs 8Cu]-----+-- xn --+------------------+
+                                                 +--[Cf: 1Cu in x8, 4Cu in x2]-- out (each side)
+                                                    S5 shorts outp and outn in p1
 
-   en, range_req, fast_req, rst_n --> cs_ctrl --> pd, range_x8, speed_fast --> lvlshift --> bias, clkgen, cap_array
-   clk ------------------------------> cs_ctrl --> valid, range_tag
-   clk --> lvlshift --> clkgen --> p1, p1p, p2, p2p (smp)
+     en, range_req, fast_req, rst_n --> cs_ctrl --> pd, range_x8, speed_fast
+                                                     --> lvlshift --> bias, clkgen, cap_array
+     clk ------------------------------> cs_ctrl --> valid, range_tag
+     clk --> lvlshift --> clkgen --> p1, p1p, p2, p2p (smp)
 
 The unit capacitor Cu is 300 fF of cap_cmim, so Cs is 2.4 pF per side and Cf is 0.3 pF (x8) or
 1.2 pF (x2). In x8 the 3-unit section of Cf is parked at vcmi and vcmo and loads neither the
@@ -212,7 +213,7 @@ Electrical characteristics
 
 The figures come from runs of the sign-off command on this design. Run N is the closing CI run
 on commit f17d89c, run M the four-corner run of the transient testbenches in the document
-*Crossings* (section *Transient testbenches at the four corners*) on commit d603e98, whose
+*Crossings* (section *Transient benches at the four corners*) on commit d603e98, whose
 circuits are the same as those of f17d89c. Typ is the figure at tt. Min and Max are the extremes
 over the four corners, and over both ranges, both speeds and both input common modes where the
 testbench runs them. The limit is the specification's, except where the row says it is the
@@ -224,7 +225,6 @@ The Source column names what was simulated:
   only, fingers merged, the input pair in its drawn units) and every other block as its
   schematic with estimated wire loads. The sign-off command reports these rows as "on the
   schematic", because blocks other than the amplifier are schematics.
-* *layout*: the amplifier's extracted layout alone.
 * *schematic*: schematics only.
 
 No figure in this datasheet comes from the real-number model.
@@ -323,7 +323,7 @@ No figure in this datasheet comes from the real-number model.
      - N
      - layout + schematic
    * - THD, x2 (dBc)
-     - 2 MS/s, 1.8 Vpp differential output, vicm 0.5 and 1.5 V
+     - 2 MS/s, 1.8 Vpp differential output, vicm 0.5 and 1.5 V (other corners below)
      -
      - -84.3 and -84.1
      -
@@ -530,9 +530,10 @@ mode, where the third harmonic of about -79 dBc remains.
 Timing
 ------
 
-The diagram below shows one conversion at either speed. It is drawn from the rules of the clock
-generator and of cs_ctrl, not from a simulation record, because no run records p1, p2, valid and
-range_tag together. The edge spacing is not to scale.
+The diagram below shows one conversion at either speed. It is drawn by hand from the rules of the
+clock generator and of cs_ctrl (document *Control logic (cs_ctrl)*, section *Timing*), not from a
+simulation record, because no run records p1, p2, valid and range_tag together. The edge
+spacing is not to scale.
 
 ::
 
@@ -586,9 +587,9 @@ current is off, and the amplifier and CMFB nodes are pulled to fixed levels.
 
 Drive en high to wake the channel. pd falls at the third falling edge of clk, the bias restarts
 through its start-up circuit, the boot capacitors precharge in their first p2 and the CMFB
-reconverges. valid rises exactly 16 clk periods after pd falls. At 2 MS/s the output is within
-0.015 % FS of a running channel at that point (worst corner, run N), against the specification's
-0.1 % FS. At tt the output stays near zero for the first four reads after pd falls, and every
+reconverges. valid rises exactly 16 clk periods after pd falls. At 2 MS/s the reads from the
+16th period on are within 0.015 % FS of a running channel (worst corner, run N), against the
+specification's 0.1 % FS. At tt the output stays near zero for the first four reads after pd falls, and every
 read from the sixth on is within 0.1 % FS (wake plot below), so the first samples after a wake
 are wrong by up to half of full scale and valid holds them off.
 
@@ -605,8 +606,8 @@ bias an x8 sample settles for only about two time constants and is at least 13 %
    2 MHz.
 2. To go slow, lower clk to 200 kHz first, then set fast_req low and wait for valid.
 
-valid never rises while clk runs at 2 MHz with the slow bias, provided you keep this order. The
-order is given in the document *Control logic (cs_ctrl)*, section *Clock and speed order*, and
+With this order, valid is never high while clk runs at 2 MHz with the slow bias. The order is
+given in the document *Control logic (cs_ctrl)*, section *Clock and speed order*, and
 is checked there in both directions against the real-number model. The transistor testbenches
 change speed differently: they power up with the fast bias at 2 MHz, lower the bias while the
 clock still runs at 2 MHz for a few periods, and then run at 200 kHz. The sequence above has not
@@ -666,7 +667,7 @@ gave these sigmas over 30 mismatch samples at tt, with the means and the largest
      - 1.57
 
 The amplifier's own offset, by device group, comes from DC operating points of the amplifier
-schematic over the same 30 seeds at tt (note *Amplifier offset by device group*, section
+schematic over 30 seeds at tt (note *Amplifier offset by device group*, section
 *Breakdown*). Each group was drawn alone, so the groups do not add up exactly to the whole.
 
 .. list-table::
