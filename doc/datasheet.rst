@@ -530,10 +530,10 @@ mode, where the third harmonic of about -79 dBc remains.
 Timing
 ------
 
-The diagram below shows one conversion at either speed. It is drawn by hand from the rules of the
-clock generator and of cs_ctrl (document *Control logic (cs_ctrl)*, section *Timing*), not from a
-simulation record, because no run records p1, p2, valid and range_tag together. The edge
-spacing is not to scale.
+The diagram below shows one conversion at either speed. It is a text diagram of the rules of the
+clock generator and of cs_ctrl (document *Control logic (cs_ctrl)*, section *Timing*), and no
+simulation record stands behind it, because no run records p1, p2, valid and range_tag
+together. The edge spacing is not to scale.
 
 ::
 
