@@ -587,9 +587,9 @@ current is off, and the amplifier and CMFB nodes are pulled to fixed levels.
 
 Drive en high to wake the channel. pd falls at the third falling edge of clk, the bias restarts
 through its start-up circuit, the boot capacitors precharge in their first p2 and the CMFB
-reconverges. valid rises exactly 16 clk periods after pd falls. At 2 MS/s the reads from the
-16th period on are within 0.015 % FS of a running channel (worst corner, run N), against the
-specification's 0.1 % FS. At tt the output stays near zero for the first four reads after pd falls, and every
+reconverges. valid rises exactly 16 clk periods after pd falls. At 2 MS/s the last read within
+16 periods of pd falling and the five reads after it are within 0.015 % FS of a running channel
+(worst corner, run N), against the specification's 0.1 % FS. At tt the output stays near zero for the first four reads after pd falls, and every
 read from the sixth on is within 0.1 % FS (wake plot below), so the first samples after a wake
 are wrong by up to half of full scale and valid holds them off.
 
