@@ -42,6 +42,9 @@ LIMITS = {"xp": 5e-3, "xn": 5e-3, "cm": 10e-3, "diff": 10e-3}
 # first. At ff_cold the gmin stepping of some merged-ota cases runs into NaN and a fold,
 # and which cases do changes with the pivots, so no single setting serves every case.
 # The setting that found the case's .op stays for its .ac runs, which repeat the .op.
+# An attempt counts only when its levels pass the operating-point checks, because ngspice
+# falls back to a transient .op when every stepping fails and returns the levels wherever
+# that stopped.
 PIVOTS = [(1e-3, 1e-13), (1e-2, 1e-13), (1e-3, 1e-18)]
 
 FAILURES = re.compile(r"simulation\(s\) aborted|Transient op|Timestep too small|"
@@ -82,20 +85,43 @@ def probe_cell(netlist_text):
     print(f"# ota: {devices} MOS instances, {sum(1 for element in flat.elements if element.mos)} after merging fingers")
     if [port.lower() for port in flat.ports] != OTA_PORTS:
         raise NetlistError(f"ota has ports {' '.join(flat.ports)}, expected {' '.join(OTA_PORTS)}")
-    existing = nets(flat)
-    extra = []
+    extra, unused = split_loops(flat)
+    if "vbref" not in nets(flat):
+        raise NetlistError("ota has no net vbref")
+    extra.append("vbref")
+    stack = stacked(flat, "vdd", "vss", ["outp", "outn"], ["inp", "inn"])
+    return write(flat, "ota_probe", flat.ports + extra), stack, unused
+
+
+def split_loops(cell):
+    """Split each probed gate net onto a net of its own.
+
+    Returns the nets that the probe cell adds to its ports, and the boost outputs that reach no
+    main cascode gate. A boost loop with such an output is open, so it is reported as failed
+    while the gain and the other loops are still measured.
+    """
+    existing = nets(cell)
+    extra, unused = [], []
     for net, channel in SPLITS:
         gate = f"{net}_gate"
         if gate in existing:
             raise NetlistError(f"ota already has a net {gate}")
-        moved = split_gates(flat, net, channel, gate)
-        print(f"# split {net}: {len(moved)} gates to {gate} ({' '.join(moved)})")
+        try:
+            moved = split_gates(cell, net, channel, gate)
+        except NetlistError:
+            if net == "vcmfb" or net not in existing:
+                raise
+            unused.append(net)
+            print(f"# split {net}: no gate with a drain on {', '.join(channel)}, so its boost loop is open")
+        else:
+            print(f"# split {net}: {len(moved)} gates to {gate} ({' '.join(moved)})")
         extra += [net, gate]
-    if "vbref" not in existing:
-        raise NetlistError("ota has no net vbref")
-    extra.append("vbref")
-    stack = stacked(flat, "vdd", "vss", ["outp", "outn"], ["inp", "inn"])
-    return write(flat, "ota_probe", flat.ports + extra), stack
+    return extra, unused
+
+
+def open_nets(loop, unused):
+    """The break nets of a loop that reach no gate on the amplifier side."""
+    return [net for net in LOOPS[loop][1] if net in unused]
 
 
 # The saturation margins run in a deck of their own, whose outputs are held at 0.7 V and
@@ -108,7 +134,14 @@ vsetn setn 0 {vcmo-swing}
 lsetn outn setn 1e12"""
 
 
-def control_block(folder, stack, loops):
+def op_guard(swing):
+    """The ngspice test that an .op attempt passes the checks of op_check."""
+    return " and ".join([f"abs(v(xp) - v(vcmi)) lt {LIMITS['xp']:g}", f"abs(v(xn) - v(vcmi)) lt {LIMITS['xn']:g}",
+                         f"abs((v(outp) + v(outn)) / 2 - v(vcmo)) lt {LIMITS['cm']:g}",
+                         f"abs(v(outp) - v(outn) - ({2 * swing:g})) lt {LIMITS['diff']:g}"])
+
+
+def control_block(folder, stack, loops, unused=()):
     lines = [".control", "set num_threads=1"]
 
     # save the probed nodes only
@@ -126,7 +159,8 @@ def control_block(folder, stack, loops):
         for attempt, (relative, absolute) in enumerate(PIVOTS, 1):
             guard = [] if attempt == 1 else ["if opok = 0"]
             lines.extend(guard + [f"echo @attempt {attempt} pivrel {relative:g} pivtol {absolute:g}",
-                                  f"option pivrel={relative:g} pivtol={absolute:g}", "op", "let opok = v(xp) gt 0"])
+                                  f"option pivrel={relative:g} pivtol={absolute:g}", "op",
+                                  f"let opok = {op_guard(values['swing'])}"])
             lines.extend(["end"] if guard else [])
         for name, expression in [("xp", "v(xp)"), ("xn", "v(xn)"), ("outp", "v(outp)"), ("outn", "v(outn)"),
                                  ("vcmi", "v(vcmi)"), ("vcmo", "v(vcmo)"), ("r8", "v(xcap.r8)"), ("vbref", "v(vbref)")]:
@@ -139,7 +173,7 @@ def control_block(folder, stack, loops):
         # skip the sweeps, which would each repeat a failed .op
         lines.append("if opok")
         for loop, (sources, _, _) in LOOPS.items():
-            if loop == "differential" and not settings["ph2"]:
+            if (loop == "differential" and not settings["ph2"]) or open_nets(loop, unused):
                 continue
             name = loop.replace(" ", "_")
             currents = ["i" + source[1:] for source in sources]
@@ -283,7 +317,7 @@ def margin(frequency, gain):
     return 180 + phase_at, crossing
 
 
-def report(folder, log, stack, vdd):
+def report(folder, log, stack, vdd, unused=()):
     """Print every figure, and return the number of cases that could not be judged."""
     parts = sections(log)
     broken = 0
@@ -335,6 +369,10 @@ def report(folder, log, stack, vdd):
         for loop in LOOPS:
             if loop == "differential" and not settings["ph2"]:
                 continue
+            if cut := open_nets(loop, unused):
+                print(f"# {label} {loop} loop check failed: {' and '.join(cut)} reach no main cascode gate")
+                print(f"{FIGURE[loop]} = failed")
+                continue
             try:
                 frequency, gain, amplifier = loop_gain(folder, tag, loop)
             except (BenchError, ValueError) as error:
@@ -379,14 +417,14 @@ def main():
             print(f"# {cell} from {path}")
 
     # write the probe copy of ota and the two decks
-    probe, stack = probe_cell(text)
+    probe, stack, unused = probe_cell(text)
     (folder / "ota_probe.spice").write_text(probe)
     includes.append(folder / "ota_probe.spice")
     template = string.Template(TEMPLATE.read_text())
     cells = "\n".join(f".include {path}" for path in includes)
     decks = {"ota_loop": ("", True), "ota_margin": (OUTPUT_FIXTURES, False)}
     for name, (outputs, loops) in decks.items():
-        deck = template.substitute(cells=cells, root=ROOT, outputs=outputs, control=control_block(folder, stack, loops))
+        deck = template.substitute(cells=cells, root=ROOT, outputs=outputs, control=control_block(folder, stack, loops, unused))
         (folder / f"{name}.sp").write_text(deck)
 
     # run ngspice on both decks, with no responses left from an earlier run
@@ -409,7 +447,7 @@ def main():
         print("# ngspice's errors all come from .op attempts that a later attempt replaced")
         failed = 0
 
-    broken = report(folder, log, stack, vdd)
+    broken = report(folder, log, stack, vdd, unused)
     if failed or broken:
         print(f"# {broken} cases could not be judged, see ota_loop.log and ota_margin.log in {folder}")
         return 1
