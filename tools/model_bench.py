@@ -166,7 +166,7 @@ def slew_rate(path, fast):
 
 def amplifier(folder, header, netlist, feedback, vdd):
     text = netlist.read_text()
-    probe, _ = probe_cell(text)
+    probe, _, _ = probe_cell(text)
     (folder / "ota_probe.spice").write_text(probe)
     cells = "\n".join(f".include {path}" for path in (header, netlist, folder / "ota_probe.spice"))
     charge = feedback[1] * SLEW_STEP_V / 2
