@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/rtl/cs_ctrl.vvp
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 PYTHON ?= python3
 
-.PHONY: all netlists signoff test pydeps clean ctrl-sim ctrl-flow
+.PHONY: all netlists signoff test pydeps clean ctrl-sim ctrl-flow model
 
 all: netlists
 
@@ -86,6 +86,12 @@ ctrl-sim:
 
 ctrl-flow:
 	$(PYTHON) flow/ctrl_flow.py
+
+# Feed the real-number model from the block simulations at tt and compare it with the
+# transistors on the staircase (CORNER=ss_hot for another corner)
+CORNER ?= tt
+model: netlists extract pydeps
+	signoff sim signoff/caesura.toml model --corner $(CORNER) --out build/model
 
 clean:
 	rm -rf build

@@ -91,6 +91,23 @@ reaches about 0.006 % FS at tt and more at the slow corners, which the linear mo
 by design, so x2 is compared with the transistors by the function bench against Cs/Cf and not
 by this bench.
 
+What the model leaves out
+-------------------------
+At tt, ss_cold and ff_cold the transistors' x8 gain lies 1.9e-4 to 3.4e-4 below the model's,
+and at ss_hot 1.1e-4 above it, which is most of the difference that the bench prints. A probe
+run at tt on the same deck, with the bottom plates and summing nodes saved, shows two causes
+that no block simulation of the model measures:
+
+* The bottom plates are 7.9e-5 of the input short of it when S2 opens, and still moving by
+  about 1.5 uV in the following 2 ns, so the input switch has not quite finished tracking.
+* The summing nodes end p2 about 9 uV (differential, at 0.9 V output) from where S2 left
+  them. That is an effective amplifier gain of about 106 dB over the amplify phase, against
+  the 147 dB that the loop deck gives at DC, and it costs about 1.6e-4 of the gain.
+
+The zero-input output also still falls by a few microvolts a conversion when the staircase
+starts, which shifts the staircase by up to about 40 uV against the injection that the model
+takes from the conversions ahead of it.
+
 ``sndr_db`` comes from a coherent record of 4096 conversions of the model in x8, a sine of
 0.9 FS in 1021 cycles, with the noise of the corner's estimate and a fixed seed. It is the
 signal bin over every other bin but DC. The model has no distortion, so this is the SNR of
