@@ -1,72 +1,87 @@
-function: channel output against Cs/Cf times the input
+function: channel output against Cs/Cf times the input, through the control logic
 
 .include benches/fixtures.spice
 .include spice/channel.spice
+.include spice/caesura.spice
 
-.param t=500n fast=1 pre=0 tpre={pre*5u} vicm=1.0
+.param t=500n tslowper=5u vicm=1.0
+.param twake={3*t} tslow={23.5*t}
 .param l0=0.1125 l1=0.1125 l2=0.1125 l3=0.1125 l4=0.1125 l5=-0.075 l6=0.00625 l7=0.1125 l8=0.45 l9=-0.3
 .param l10=0.025 l11=-0.45 l12=-0.1125 l13=0.075 l14=-0.00625 l15=-0.1125 l16=-0.45 l17=0.3 l18=-0.025 l19=0.45
+.param l20=0.1125 l21=-0.075 l22=0.1125 l23=-0.075
 
-* Every run powers up from zero charge: the supplies, references and inputs ramp in 200 ns
+* The run powers up from zero charge: the supplies, references and inputs ramp in 200 ns
 * and the transient starts without an operating point (uic), because the operating point of
-* the switched-capacitor nodes is not defined.
+* the switched-capacitor nodes is not defined. Both speeds are one record, because Icarus
+* runs only once in an ngspice process.
 
 * supplies and references
 .include benches/powerup.spice
 
 * shunt input, one level per conversion, changed in mid-p2
-vvsig vsig 0 pwl(0 {l0} {tpre+1*t+t/4-0.5n} {l0} {tpre+1*t+t/4+0.5n} {l1} {tpre+2*t+t/4-0.5n} {l1} {tpre+2*t+t/4+0.5n} {l2}
-+ {tpre+3*t+t/4-0.5n} {l2} {tpre+3*t+t/4+0.5n} {l3} {tpre+4*t+t/4-0.5n} {l3} {tpre+4*t+t/4+0.5n} {l4} {tpre+5*t+t/4-0.5n} {l4} {tpre+5*t+t/4+0.5n} {l5}
-+ {tpre+6*t+t/4-0.5n} {l5} {tpre+6*t+t/4+0.5n} {l6} {tpre+7*t+t/4-0.5n} {l6} {tpre+7*t+t/4+0.5n} {l7} {tpre+8*t+t/4-0.5n} {l7} {tpre+8*t+t/4+0.5n} {l8}
-+ {tpre+9*t+t/4-0.5n} {l8} {tpre+9*t+t/4+0.5n} {l9} {tpre+10*t+t/4-0.5n} {l9} {tpre+10*t+t/4+0.5n} {l10} {tpre+11*t+t/4-0.5n} {l10} {tpre+11*t+t/4+0.5n} {l11}
-+ {tpre+12*t+t/4-0.5n} {l11} {tpre+12*t+t/4+0.5n} {l12} {tpre+13*t+t/4-0.5n} {l12} {tpre+13*t+t/4+0.5n} {l13} {tpre+14*t+t/4-0.5n} {l13} {tpre+14*t+t/4+0.5n} {l14}
-+ {tpre+15*t+t/4-0.5n} {l14} {tpre+15*t+t/4+0.5n} {l15} {tpre+16*t+t/4-0.5n} {l15} {tpre+16*t+t/4+0.5n} {l16} {tpre+17*t+t/4-0.5n} {l16} {tpre+17*t+t/4+0.5n} {l17}
-+ {tpre+18*t+t/4-0.5n} {l17} {tpre+18*t+t/4+0.5n} {l18} {tpre+19*t+t/4-0.5n} {l18} {tpre+19*t+t/4+0.5n} {l19})
+* Conversion k after pd falls samples level k-1 at 2 MS/s. At 200 kS/s the two conversions
+* on the fast bias sample l20 and l21, the next ten l22 and the last l23.
+vvsig vsig 0 pwl(0 {l0} {twake+1*t+t/4-0.5n} {l0} {twake+1*t+t/4+0.5n} {l1} {twake+2*t+t/4-0.5n} {l1} {twake+2*t+t/4+0.5n} {l2}
++ {twake+3*t+t/4-0.5n} {l2} {twake+3*t+t/4+0.5n} {l3} {twake+4*t+t/4-0.5n} {l3} {twake+4*t+t/4+0.5n} {l4} {twake+5*t+t/4-0.5n} {l4} {twake+5*t+t/4+0.5n} {l5}
++ {twake+6*t+t/4-0.5n} {l5} {twake+6*t+t/4+0.5n} {l6} {twake+7*t+t/4-0.5n} {l6} {twake+7*t+t/4+0.5n} {l7} {twake+8*t+t/4-0.5n} {l7} {twake+8*t+t/4+0.5n} {l8}
++ {twake+9*t+t/4-0.5n} {l8} {twake+9*t+t/4+0.5n} {l9} {twake+10*t+t/4-0.5n} {l9} {twake+10*t+t/4+0.5n} {l10} {twake+11*t+t/4-0.5n} {l10} {twake+11*t+t/4+0.5n} {l11}
++ {twake+12*t+t/4-0.5n} {l11} {twake+12*t+t/4+0.5n} {l12} {twake+13*t+t/4-0.5n} {l12} {twake+13*t+t/4+0.5n} {l13} {twake+14*t+t/4-0.5n} {l13} {twake+14*t+t/4+0.5n} {l14}
++ {twake+15*t+t/4-0.5n} {l14} {twake+15*t+t/4+0.5n} {l15} {twake+16*t+t/4-0.5n} {l15} {twake+16*t+t/4+0.5n} {l16} {twake+17*t+t/4-0.5n} {l16} {twake+17*t+t/4+0.5n} {l17}
++ {twake+18*t+t/4-0.5n} {l17} {twake+18*t+t/4+0.5n} {l18} {twake+19*t+t/4-0.5n} {l18} {twake+19*t+t/4+0.5n} {l19}
++ {twake+20*t+t/4-0.5n} {l19} {twake+20*t+t/4+0.5n} {l20}
++ {tslow+tslowper*3/4-0.5n} {l20} {tslow+tslowper*3/4+0.5n} {l21} {tslow+tslowper*7/4-0.5n} {l21} {tslow+tslowper*7/4+0.5n} {l22}
++ {tslow+tslowper*47/4-0.5n} {l22} {tslow+tslowper*47/4+0.5n} {l23})
 vvcm vcm 0 pwl(0 0 200n {vicm})
 xshunt inp inn vsig vcm shunt
 
-* clock and controls
-* The range toggles on the rising clock edge, the worst case for the converter's sample.
-* Each run powers up with the fast bias. In the slow runs the bias falls to its slow setting
-* at 2.5 us and five more 2 MS/s periods run, so that the CMFB reaches its slow-speed level in
-* small steps before the first 200 kS/s period.
-vclkpre clk_pre 0 pulse(0 {pre*vddd} 249.5n 1n 1n 249n 500n 10)
-vclk clk_d clk_pre pulse(0 {vddd} {tpre+t/2-0.5n} 1n 1n {t/2-1n} {t})
-vrange range_d 0 pwl(0 0 200n {vddd}
-+ {tpre+8*t+t/2-0.5n} {vddd} {tpre+8*t+t/2+0.5n} 0
-+ {tpre+12*t+t/2-0.5n} 0 {tpre+12*t+t/2+0.5n} {vddd}
-+ {tpre+16*t+t/2-0.5n} {vddd} {tpre+16*t+t/2+0.5n} 0)
-vpd pd_d 0 0
-vspeed speed_d 0 pwl(0 0 200n {vddd} 2.5u {vddd} 2.501u {fast*vddd})
-xdclk clk clk_d driver
-xdrange range_x8 range_d driver
-xdpd pd pd_d driver
-xdspeed speed_fast speed_d driver
+* clock: 23 periods at 2 MHz, then 200 kHz from tslow, starting with a p1 of 2.5 us
+vclkfast clk_fast 0 pulse(0 {vddd} {t/2-0.5n} 1n 1n {t/2-1n} {t} 23)
+vclk clk_d clk_fast pulse(0 {vddd} {tslow-0.5n} 1n 1n {tslowper/2-1n} {tslowper})
 
-* channel and the converter's sampler
-xdut inp inn outp outn vcmi vcmo clk pd range_x8 speed_fast smp vdd vddd 0 channel
+* requests to the control logic
+* rst_n is released once the supplies are up, with en and fast_req already high, so pd falls
+* and speed_fast rises at the third falling clk edge, at twake. Each range request is made two
+* periods before the rising edge at which range_x8 should move, at a different phase each
+* time. The last one returns to x8 at the first 200 kHz rising edge. The slow request is made
+* in the first 200 kHz p1, after the clock has dropped, and speed_fast falls at the third
+* 200 kHz falling edge.
+vrst rst_d 0 pwl(0 0 300n 0 301n {vddd})
+ven en_d 0 pwl(0 0 200n {vddd})
+vfast fast_d 0 pwl(0 0 200n {vddd} {tslow+1.25u} {vddd} {tslow+1.25u+1n} 0)
+vrange range_d 0 pwl(0 0 200n {vddd}
++ {twake+6.2*t} {vddd} {twake+6.2*t+1n} 0
++ {twake+10.8*t} 0 {twake+10.8*t+1n} {vddd}
++ {twake+14.04*t} {vddd} {twake+14.04*t+1n} 0
++ {twake+18.2*t} 0 {twake+18.2*t+1n} {vddd})
+xdclk clk clk_d driver
+xdrst rst_n rst_d driver
+xden en en_d driver
+xdfast fast_req fast_d driver
+xdrange range_req range_d driver
+
+* channel with its logic, and the converter's sampler
+xdut inp inn outp outn vcmi vcmo clk rst_n en range_req fast_req smp valid range_tag vdd vddd 0 caesura
 xadc outp outn smp 0 sampler
 
 .options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
+save v(clk) v(vsig) v(smp) v(outp) v(outn) v(range_tag) v(xdut.pd) v(xdut.speed_fast) v(xdut.xchannel.xcap.r8)
 
-* run 2 MS/s: 6 warm-up conversions, then x8 and x2 blocks of four
-tran 1n 10.4u 0 10n uic
-rusage time
-wrdata function_fast.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
+* Keep the analog time-step control of the other benches. With an XSPICE device in the
+* circuit ngspice lowers trtol from 7 to 1, which nearly doubled the run time.
+set xtrtol=7
 
-* run 200 kS/s: 10 conditioning periods at 2 MS/s, 1 warm-up conversion, then x8 at two levels
-* The 200 kS/s conversions agree within microvolts from the first one after conditioning.
-alterparam t=5u
-alterparam fast=0
-alterparam pre=1
-alterparam l2=-0.075
-reset
-tran 1n 22.65u 0 20n uic
+* run 2 MS/s from the wake: 6 warm-up conversions, then x8 and x2 blocks of four
+* run 200 kS/s: two conversions on the fast bias, one during the change of bias, eight
+* warm-up conversions on the slow bias, then x8 at two levels
+* The output drops by 9 to 22 % FS in the p2 in which the bias falls, because the CMFB is still
+* at its 2 MS/s level, and then comes back by about half its distance each period. The ninth
+* conversion on the slow bias is within 8 uV of the level that the output holds after it
+* (tt, ss_hot and ss_cold, vicm 1.5 V).
+tran 1n 76.8u 0 10n uic
 rusage time
-wrdata function_slow.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
+wrdata function.dat v(clk) v(vsig) v(smp) v(outp) v(outn) v(range_tag) v(xdut.pd) v(xdut.speed_fast) v(xdut.xchannel.xcap.r8)
 .endc
 .end

@@ -3,8 +3,9 @@ Control logic (cs_ctrl)
 
 cs_ctrl is the channel's control logic, written in SystemVerilog (``rtl/cs_ctrl.sv``) for
 the 1.2 V standard cells. It is verified in Icarus Verilog against the channel's real-number
-model and is placed and routed with the kit's stock OpenROAD flow. It has not yet been joined
-to the transistor-level channel through ngspice's d_cosim.
+model and is placed and routed with the kit's stock OpenROAD flow. In ``caesura``
+(``spice/caesura.spice``) it runs in Icarus under ngspice's d_cosim and drives the
+transistor-level channel, and the function and wake benches run through it.
 
 Function
 --------
@@ -47,6 +48,16 @@ fast, wait for valid, then raise clk to 2 MHz. To go slow, lower clk to 200 kHz 
 request slow. At 2 MHz with the slow bias, x8 settles for about two time constants and a
 sample is at least 13% wrong, so valid must never be high in that state. The bench must
 check both orders.
+
+While pd is high the bias is off, so clk may already run at 2 MHz through reset and power-down.
+Request fast together with en or before it, so that speed_fast is high when pd falls. valid
+then rises 16 periods after pd falls, and clk stays at 2 MHz through the wake.
+
+After the change to the slow bias, the channel's output needs several 200 kHz periods to
+return to its level, because the bias falls at the start of a 2.5 us p2 while the CMFB still
+holds its 2 MS/s level. The first conversion on the slow bias is 0.6 to 3.2 % FS off, the
+second up to 0.27 % FS, and the ninth is within 8 uV (tt, ss_hot and ss_cold). valid rises
+16 periods after the change, so it covers this.
 
 Range of each sample
 --------------------

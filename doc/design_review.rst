@@ -97,27 +97,35 @@ yet, the rule is written into that part's description and the case is held in
        an amplifier that never leaves a wrong stable state after power-down, because both groups
        read about zero.
      - Serious
-     - The wake bench powers up from zero charge with pd asserted, then judges samples 16 to 20
-       against a second run of a channel that is already running. That reference must itself
-       agree with Cs/Cf times the input within the function limit, or the bench fails.
+     - The wake bench powers up from zero charge with pd asserted and judges the conversions
+       from the last one read within 16 periods of pd falling to the 20th against a running
+       reference, which must itself agree
+       with Cs/Cf times the input within the function limit, or the bench fails. The reference
+       was a second run at first. Since the bench runs through cs_ctrl, every run starts in
+       power-down from the logic's reset and Icarus runs once per ngspice process, so the
+       reference is now the two conversions after the judged ones in the same record.
      - wake bench, and the measurement test that feeds it a channel stuck at zero.
    * - R12
      - The clock may be 2 MHz while the bias is still in its slow setting, for example when the
        clock is raised before the fast request is synchronised. Samples marked valid then settle
        for about two time constants and are at least 13% wrong.
      - Serious
-     - cs_ctrl is not built. Its description carries the rule: clk may run at 2 MHz only while
+     - cs_ctrl carries the rule in its description: clk may run at 2 MHz only while
        speed_fast is high and valid has risen, and to slow down the clock is lowered first.
        valid falls with any speed request.
-     - Pending: cs_ctrl and its ctrl_sim bench.
+     - ctrl_sim, which runs both orders, and the function and wake benches through cs_ctrl,
+       which keep the order and whose measurements fail on any conversion at 2 MHz with the
+       slow bias.
    * - R13
      - A synchronised range request reaches range_x8 after an uncertain number of clk edges, so a
        reader cannot tell which range a sample used, and a reported current can be wrong by a
        factor of 4.
      - Serious
-     - cs_ctrl is not built. Its description carries an output that gives the range used for the
-       sample handed over at each falling edge of smp.
-     - Pending: cs_ctrl, ctrl_sim and the function bench's range changes.
+     - cs_ctrl has an output, range_tag, that gives the range used for the sample handed over at
+       each falling edge of smp.
+     - ctrl_sim, and the function bench, whose range changes go through cs_ctrl and which
+       counts the reads whose range_tag differs from the gain that the output shows (row
+       function_range_tag).
    * - R14
      - The common-mode loop was judged only in p2. In p1 the converter's 1 pF is disconnected and
        the outputs are shorted, so the loop's unity-gain frequency rises by up to 2.4 times and a

@@ -34,7 +34,7 @@ class Conversion:
         return 100.0 * abs(self.vout - self.ideal) / FULL_SCALE_V
 
 
-def conversions(table, vddd, after=0.0):
+def conversions(table, vddd, after=0.0, range_signal="v(range_x8)", range_level=None, range_at_read=False):
     """Every complete conversion of a record whose sampling instant lies after `after`.
 
     The clock's falling edge ends p1 and fixes the sample. A record that starts inside p1
@@ -42,6 +42,10 @@ def conversions(table, vddd, after=0.0):
     converter takes the output when smp falls at the end of the following p2. The output is
     read as smp passes 90% of its high level, before the converter's switch opens, so the
     converter's own charge injection is not counted.
+
+    The range is read from range_signal against range_level (half of vddd unless given), at
+    the sampling edge or, with range_at_read, at the read. Read at the read, the range latch
+    of cap_array gives the range that the sample was amplified in.
     """
     time = signal(table, "time")
     clock = signal(table, "v(clk)")
@@ -56,7 +60,8 @@ def conversions(table, vddd, after=0.0):
     strobes = crossings(time, strobe, STROBE_LEVEL * strobe.max(), rising=False)
 
     vsig = signal(table, "v(vsig)")
-    range_x8 = signal(table, "v(range_x8)")
+    range_x8 = signal(table, range_signal)
+    range_threshold = level if range_level is None else range_level
     output = signal(table, "v(outp)") - signal(table, "v(outn)")
 
     result = []
@@ -66,12 +71,13 @@ def conversions(table, vddd, after=0.0):
         later = strobes[strobes > fall]
         if later.size == 0:
             break
+        range_time = later[0] if range_at_read else fall
         result.append(
             Conversion(
                 sample_time=float(fall),
                 read_time=float(later[0]),
                 vin=value_at(time, vsig, fall),
-                x8=value_at(time, range_x8, fall) > level,
+                x8=value_at(time, range_x8, range_time) > range_threshold,
                 vout=value_at(time, output, later[0]),
             )
         )
@@ -100,18 +106,39 @@ def offset_mv(samples):
     return 1e3 * float(np.mean([sample.vout / sample.gain - sample.vin for sample in samples]))
 
 
-def wake_error(woken, reference, first, last, limit_pct_fs):
-    """Worst error of conversions first..last after wake against a running channel.
+def measured_x8(samples, limit_pct_fs):
+    """Whether each conversion's output lies nearer eight times its input than twice it.
 
-    The reference must itself agree with Cs/Cf times the input within limit_pct_fs, so a
-    channel stuck in a wrong state in both runs still fails.
+    Every input must be large enough that an output within limit_pct_fs of either gain is
+    nearer to that gain, or the gain cannot be told.
     """
+    separation = 2.0 * limit_pct_fs / 100.0 * FULL_SCALE_V
+    result = []
+    for sample in samples:
+        if abs(GAIN[True] - GAIN[False]) * abs(sample.vin) <= separation:
+            raise WaveError(f"an input of {sample.vin * 1e3:.3f} mV is too small to tell the gain")
+        result.append(abs(sample.vout - GAIN[True] * sample.vin) < abs(sample.vout - GAIN[False] * sample.vin))
+    return result
+
+
+def reference_level(reference, limit_pct_fs):
+    """Mean output of a running channel, which must agree with Cs/Cf times the input within limit_pct_fs."""
     level = float(np.mean([sample.vout for sample in reference]))
     ideal = reference[0].ideal
     if 100.0 * abs(level - ideal) / FULL_SCALE_V > limit_pct_fs:
         raise WaveError(
             f"running reference {level:.4f} V is not within {limit_pct_fs}% FS of {ideal:.4f} V"
         )
+    return level
+
+
+def wake_error(woken, reference, first, last, limit_pct_fs):
+    """Worst error of conversions first..last after wake against a running channel.
+
+    The reference must itself agree with Cs/Cf times the input within limit_pct_fs, so a
+    channel stuck in a wrong state in both runs still fails.
+    """
+    level = reference_level(reference, limit_pct_fs)
     judged = woken[first - 1 : last]
     return max(100.0 * abs(sample.vout - level) / FULL_SCALE_V for sample in judged)
 

@@ -27,7 +27,6 @@ from measure import (  # noqa: E402
     settle_error,
     spectrum,
     thd_dbc,
-    wake_error,
 )
 from noise_estimate import CF_UNITS, CS_UNITS, LEAKAGE, EstimateError, power, terms  # noqa: E402
 from ota_loop import BenchError, loop_gain, margin  # noqa: E402
@@ -131,8 +130,8 @@ def agree(computed, logged, what, relative=1e-4, absolute=1e-12):
         raise PlotError(f"{what}: {computed:.6g} here, {logged:.6g} in the run's log")
 
 
-def post_arguments(folder, vddd):
-    """The arguments with which the run post-processed this folder."""
+def post_arguments(folder, where):
+    """The arguments with which the run post-processed this folder, at the supplies of its deck."""
     command = folder / "post.log.cmd"
     if not command.is_file():
         raise PlotError(f"{command}: no such file")
@@ -140,7 +139,8 @@ def post_arguments(folder, vddd):
     if not match:
         raise PlotError(f"{command}: no post.py command")
     try:
-        return post.arguments().parse_args(shlex.split(match[1]) + ["--vddd", str(vddd), "--dir", str(folder)])
+        supplies = ["--vddd", str(where["vddd"]), "--vdd", str(where["vdd"])]
+        return post.arguments().parse_args(shlex.split(match[1]) + supplies + ["--dir", str(folder)])
     except SystemExit:
         raise PlotError(f"{command}: post.py arguments {match[1].strip()!r} do not parse") from None
 
@@ -318,7 +318,7 @@ def thd_spectrum(values, cycles, period):
 
 def thd_record(folder):
     where = conditions(folder / "run.sp")
-    args = post_arguments(folder, where["vddd"])
+    args = post_arguments(folder, where)
     samples = conversions(read_table(folder / "thd.dat"), where["vddd"])[args.warmup:]
     samples = require(samples, args.points, f"{folder.name} thd")[: args.points]
     values = [sample.vout for sample in samples]
@@ -415,37 +415,36 @@ def plot_offset(run, corner):
 def plot_wake(run, corner):
     folder = corner_folder(run, "wake", corner)
     where = conditions(folder / "run.sp")
-    vddd = where["vddd"]
-    args = post_arguments(folder, vddd)
+    args = post_arguments(folder, where)
 
     # judge the record as the run did
-    reference = require(conversions(read_table(folder / "wake_running.dat"), vddd)[args.warmup:], 2, "running")
-    table = read_table(folder / "wake.dat")
+    try:
+        record = post.wake_record(args)
+    except WaveError as error:
+        raise PlotError(f"{folder}: {error}") from None
+    woken, level, first, release = record["samples"], record["level"], record["first"], record["release"]
+    table = record["table"]
     time = signal(table, "time")
-    released = crossings(time, signal(table, "v(pd)"), vddd / 2.0, rising=False)
-    if released.size != 1:
-        raise PlotError(f"{folder / 'wake.dat'}: power-down falls {released.size} times, once expected")
-    release = float(released[0])
-    woken = require(conversions(table, vddd, after=release), args.last, "wake")
-    first = post.read_within(woken, release, args.periods)
-    error = wake_error(woken, reference, first, args.last, post.FUNCTION_LIMIT_PCT_FS)
+    error = record["error"]
     agree(error, printed(folder / "post.log", "error_pct_fs"), "wake error")
-    level = float(np.mean([sample.vout for sample in reference]))
-    period = float(np.median(np.diff([sample.sample_time for sample in woken])))
+    period = record["period"]
     deadline = release + args.periods * period
     band = limit("wake")
     print(f"plots:   {len(woken)} reads after release, error {error:.3g} % FS from read {first}")
 
-    shown = woken[: args.last]
+    shown = woken[: args.last + post.REFERENCE_CONVERSIONS]
     stop = shown[-1].read_time + 0.3 * period
     keep = (time >= release - period) & (time <= stop)
     reads = 1e6 * (np.array([sample.read_time for sample in shown]) - release)
     outputs = np.array([sample.vout for sample in shown])
-    judged = np.arange(1, len(shown) + 1) >= first
+    numbers = np.arange(1, len(shown) + 1)
+    judged = ((numbers >= first) & (numbers <= args.last)) | (numbers == record["valid_number"])
+    reference = numbers > args.last
 
     figure, (top, bottom) = new_figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
     top.plot(1e6 * (time[keep] - release), differential(table)[keep], linewidth=0.8, label="after power-down")
-    top.axhline(level, color="grey", linewidth=0.8, linestyle="--", label="running reference")
+    top.axhline(level, color="grey", linewidth=0.8, linestyle="--",
+                label=f"running reference, reads {args.last + 1} and {args.last + 2}")
     top.plot(reads, outputs, "o", color="black", markersize=3, label="converter reads")
     top.set_ylabel("outp - outn (V)")
     top.legend(loc="lower right")
@@ -457,7 +456,10 @@ def plot_wake(run, corner):
     outside = np.abs(deviation) > span
     bottom.axhspan(-band, band, color="tab:green", alpha=0.2, label=f"\u00b1{band:g} % FS")
     bottom.plot(reads[judged & ~outside], pinned[judged & ~outside], "o", color="black", markersize=3, label="judged")
-    bottom.plot(reads[~judged & ~outside], pinned[~judged & ~outside], "o", mfc="none", color="black", markersize=3)
+    bottom.plot(reads[~judged & ~reference & ~outside], pinned[~judged & ~reference & ~outside], "o", mfc="none",
+                color="black", markersize=3)
+    bottom.plot(reads[reference & ~outside], pinned[reference & ~outside], "s", color="grey", markersize=3,
+                label="reference")
     bottom.plot(reads[outside], pinned[outside], "v", mfc="none", color="grey", markersize=4)
     bottom.set_ylim(-span * 1.1, span * 1.1)
     bottom.set_ylabel("read - reference (% FS)")

@@ -1,5 +1,6 @@
 """Tests of the bench measurements on records with known answers."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -195,42 +196,236 @@ def test_tables_that_are_missing_or_garbled_fail(tmp_path):
         conversions(read_table(CASES / "short_header.dat"), VDDD)
 
 
-def test_post_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
-    write_table(tmp_path / "function_fast.dat", synthetic(LEVELS, RANGES, ideal))
-    write_table(tmp_path / "function_slow.dat", synthetic(LEVELS[:4], RANGES[:4], lambda v, x8: ideal(v, x8) + 2e-3))
-    arguments = ["--dir", str(tmp_path), "--vddd", "1.2", "--warmup", "1", "--pre", "1", "--slow-warmup", "0"]
-    assert post.main(["function"] + arguments) == 0
-    assert "error_pct_fs = 0.1\n" in capsys.readouterr().out
-
-    (tmp_path / "function_slow.dat").write_text((CASES / "garbled.dat").read_text())
-    assert post.main(["function", "--dir", str(tmp_path), "--vddd", "1.2"]) == 1
+VDD = 3.3
+FAST = PERIOD
+SLOW = 10 * PERIOD
 
 
-def wake_record(tmp_path, late):
-    """A wake record released 10 ns before period 2, with extra error on the given samples."""
-    level = 0.9 * 0.125
-    write_table(tmp_path / "wake_running.dat", synthetic([level] * 8, [True] * 8, ideal))
-    count = 26
+def logic_record(plan, response, pd_periods=3, valid_at=None, step=1e-9):
+    """A record of the channel behind its control logic (caesura).
+
+    The clock runs pd_periods periods of power-down, and pd falls at the last of their
+    falling edges. Each entry of plan is one conversion after it: (period, level, x8, tag,
+    fast bias in p1, fast bias in p2). Its p1 is the first half of its period, the sample is
+    taken at the falling clk edge, the output settles in p2 and smp falls 2 ns before p2 ends.
+    The range latch holds x8 from the start of p1 to the end of p2, and range_tag and the bias
+    of p2 move at the falling clk edge. valid rises at the falling edge that ends period
+    valid_at, counted from the fall of pd.
+    """
+    starts = [pd_periods * FAST]
+    for period, *_ in plan:
+        starts.append(starts[-1] + period)
+    time = np.arange(0.0, starts[-1] + 1e-12, step)
+    clock = np.where((time % FAST) < FAST / 2, VDDD, 0.0)
+    clock[time < FAST / 4] = 0.0
+    release = (pd_periods - 0.5) * FAST
+    vsig = np.full_like(time, plan[0][1])
+    latch = np.zeros_like(time)
+    tag = np.zeros_like(time)
+    speed = np.full_like(time, VDDD if plan[0][4] else 0.0)
+    strobe = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for start, (period, level, x8, tagged, fast_p1, fast_p2) in zip(starts, plan):
+        whole = (time >= start) & (time < start + period)
+        p1 = whole & (time < start + period / 2)
+        p2 = whole & ~p1
+        clock[whole] = np.where(p1[whole], VDDD, 0.0)
+        vsig[whole] = level
+        latch[whole] = VDD if x8 else 0.0
+        tag[p2] = VDDD if tagged else 0.0
+        tag[p1] = tag[max(np.nonzero(p1)[0][0] - 1, 0)]
+        speed[p1] = VDDD if fast_p1 else 0.0
+        speed[p2] = VDDD if fast_p2 else 0.0
+        strobe[p2 & (time > start + period / 2 + 3e-9) & (time < start + period - 2e-9)] = 3.3
+        output[p2] = response(level, x8)
+    valid = np.zeros_like(time)
+    if valid_at is not None:
+        valid[time >= release + valid_at * FAST] = VDDD
+    return {
+        "time": time,
+        "v(clk)": clock,
+        "v(vsig)": vsig,
+        "v(smp)": strobe,
+        "v(outp)": VCM + output / 2,
+        "v(outn)": VCM - output / 2,
+        "v(range_tag)": tag,
+        "v(valid)": valid,
+        "v(xdut.pd)": np.where(time < release, VDDD, 0.0),
+        "v(xdut.speed_fast)": speed,
+        "v(xdut.xchannel.xcap.r8)": latch,
+    }
+
+
+def function_plan(tags=None):
+    """Eight 2 MS/s conversions (x8, x8, x2, x2, x2, x8, x8, x8), then at 200 kS/s two on the fast
+    bias, one during the change of bias and three on the slow bias, all x8."""
+    fast_levels = [0.1, 0.1, 0.4, -0.3, 0.2, 0.05, -0.1, 0.08]
+    fast_ranges = [True, True, False, False, False, True, True, True]
+    plan = [(FAST, level, x8, x8, True, True) for level, x8 in zip(fast_levels, fast_ranges)]
+    plan += [(SLOW, 0.1, True, True, True, True), (SLOW, -0.07, True, True, True, True)]
+    plan += [(SLOW, 0.1, True, True, True, False)]
+    plan += [(SLOW, level, True, True, False, False) for level in (0.1, 0.1, -0.07)]
+    if tags:
+        plan = [entry[:3] + (tags.get(number, entry[3]),) + entry[4:] for number, entry in enumerate(plan, start=1)]
+    return plan
+
+
+def run_post(tmp_path, bench, *extra):
+    return post.main([bench, "--dir", str(tmp_path), "--vddd", str(VDDD), "--vdd", str(VDD), *extra])
+
+
+def figure(printed, name):
+    """The value that a post printed for a figure."""
+    values = re.findall(rf"(?m)^{name} = (\S+)$", printed)
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return float(values[0])
+
+
+def test_post_function_judges_each_conversion_in_its_latched_range(tmp_path, capsys):
+    print("an ideal channel behind the logic, judged after two warm-up conversions at 2 MS/s")
+    write_table(tmp_path / "function.dat", logic_record(function_plan(), ideal))
+    assert run_post(tmp_path, "function", "--warmup", "2", "--slow-warmup", "1") == 0
+    printed = capsys.readouterr().out
+    assert "# 8 conversions at 2 MS/s, at 200 kS/s 2 on the fast bias, 1 during the change of bias and 3 on the slow bias" in printed
+    assert figure(printed, "error_pct_fs") == pytest.approx(0.0, abs=1e-9)
+    assert "tag_mismatches = 0\n" in printed
+    assert printed.count(", shows x2, tag x2") == 3
+
+
+def test_post_function_error_is_the_worst_judged_one(tmp_path, capsys):
+    print("extra errors of 2 and 4 mV on judged conversions, in both orders, and 40 mV on skipped ones")
+    for small, large in ((0.4, -0.07), (-0.07, 0.4)):
+        extra = {small: 2e-3, large: 4e-3, 0.1: 0.0}
+
+        def response(vin, x8):
+            return ideal(vin, x8) + extra.get(vin, 0.0)
+
+        write_table(tmp_path / "function.dat", logic_record(function_plan(), response))
+        assert run_post(tmp_path, "function", "--warmup", "2", "--slow-warmup", "1") == 0
+        assert figure(capsys.readouterr().out, "error_pct_fs") == pytest.approx(0.2, rel=1e-6)
+
+    # the change of bias and the warm-up conversions are not judged
+    plan = function_plan()
+    plan[10] = (SLOW, 0.03, True, True, True, False)
+    plan[11] = (SLOW, 0.03, True, True, False, False)
+    write_table(tmp_path / "function.dat", logic_record(plan, lambda vin, x8: ideal(vin, x8) + 0.04 * (vin == 0.03)))
+    assert run_post(tmp_path, "function", "--warmup", "2", "--slow-warmup", "1") == 0
+    assert figure(capsys.readouterr().out, "error_pct_fs") == pytest.approx(0.0, abs=1e-9)
+
+
+def test_post_function_uses_the_latched_range(tmp_path, capsys):
+    print("a channel whose latch holds x2 where the logic's tags say x8, and a doubled gain")
+    plan = function_plan()
+    plan[1] = (FAST, 0.1, False, True, True, True)
+    write_table(tmp_path / "function.dat", logic_record(plan, ideal))
+    assert run_post(tmp_path, "function", "--warmup", "1") == 0
+    printed = capsys.readouterr().out
+    assert figure(printed, "error_pct_fs") == pytest.approx(0.0, abs=1e-9)
+    assert "tag_mismatches = 1\n" in printed
+
+    write_table(tmp_path / "function.dat", logic_record(function_plan(), lambda vin, x8: 2 * ideal(vin, x8)))
+    assert run_post(tmp_path, "function", "--warmup", "2") == 0
+    assert figure(capsys.readouterr().out, "error_pct_fs") == pytest.approx(40.0, rel=1e-6)
+
+
+def test_post_function_counts_tag_mismatches(tmp_path, capsys):
+    print("range_tag wrong at one 2 MS/s and one 200 kS/s read, and at a warm-up read that is not judged")
+    tags = {1: False, 4: True, 13: False}
+    write_table(tmp_path / "function.dat", logic_record(function_plan(tags), ideal))
+    assert run_post(tmp_path, "function", "--warmup", "2", "--slow-warmup", "1") == 0
+    printed = capsys.readouterr().out
+    assert "tag_mismatches = 2\n" in printed
+    assert printed.count(", mismatch") == 2
+
+
+def test_post_function_refuses_the_fast_clock_on_the_slow_bias(tmp_path, capsys):
+    print("a 2 MS/s conversion whose p2 has the slow bias")
+    plan = function_plan()
+    plan[5] = (FAST, 0.05, True, True, True, False)
+    write_table(tmp_path / "function.dat", logic_record(plan, ideal))
+    assert run_post(tmp_path, "function", "--warmup", "2") == 1
+    assert "against the clock and speed order" in capsys.readouterr().err
+
+
+def test_post_function_fails_on_bad_input(tmp_path, capsys):
+    print("too few slow conversions, an input too small to tell the gain, a garbled table, no vdd")
+    plan = function_plan()[:-2]
+    write_table(tmp_path / "function.dat", logic_record(plan, ideal))
+    assert run_post(tmp_path, "function", "--warmup", "2", "--slow-warmup", "1") == 1
+
+    plan = function_plan()
+    plan[4] = (FAST, 0.003, False, False, True, True)
+    write_table(tmp_path / "function.dat", logic_record(plan, ideal))
+    assert run_post(tmp_path, "function", "--warmup", "2") == 1
+    assert "too small to tell the gain" in capsys.readouterr().err
+
+    (tmp_path / "function.dat").write_text((CASES / "garbled.dat").read_text())
+    assert run_post(tmp_path, "function") == 1
+    with pytest.raises(SystemExit):
+        post.main(["function", "--dir", str(tmp_path), "--vddd", "1.2"])
+
+
+def wake_plan(late, count=24, level=0.9 * 0.125, stuck=False):
+    """A wake at 2 MS/s whose first two reads are zero, with extra error on the given reads."""
     values = [0.0, 0.0] + [ideal(level, True)] * (count - 2)
     for number, error in late.items():
-        values[1 + number] += error
-    table = synthetic(list(range(count)), [True] * count, lambda k, x8: values[k], pd_release=2 * PERIOD - 10e-9)
+        values[number - 1] += error
+    if stuck:
+        values = [0.0] * count
+    plan = [(FAST, number, True, True, True, True) for number in range(1, count + 1)]
+    return plan, (lambda number, x8: values[number - 1]), level
+
+
+def wake_table(tmp_path, late=None, valid_at=16, stuck=False):
+    plan, response, level = wake_plan(late or {}, stuck=stuck)
+    table = logic_record(plan, response, valid_at=valid_at)
     table["v(vsig)"] = np.full_like(table["time"], level)
     write_table(tmp_path / "wake.dat", table)
-    return ["wake", "--dir", str(tmp_path), "--vddd", "1.2", "--warmup", "4"]
 
 
-def test_post_wake_counts_samples_from_release(tmp_path, capsys):
-    assert post.main(wake_record(tmp_path, {16: 4e-3})) == 0
-    assert "error_pct_fs = 0.2\n" in capsys.readouterr().out
+def test_post_wake_judges_from_release_against_the_later_reads(tmp_path, capsys):
+    print("a wake with 4 mV more on read 16, the one valid marks")
+    wake_table(tmp_path, {16: 4e-3})
+    assert run_post(tmp_path, "wake") == 0
+    printed = capsys.readouterr().out
+    assert "error_pct_fs = 0.2\n" in printed
+    assert "valid_delay_periods = 16\n" in printed
+    assert "# sample 16: read" in printed and " judged valid" in printed
 
 
 def test_post_wake_judges_the_last_sample_read_within_16_periods(tmp_path, capsys):
-    # Sample 15 is read 15.02 periods after release and sample 16 at 16.02, so 15 is judged.
-    assert post.main(wake_record(tmp_path, {14: 8e-3, 15: 2e-3})) == 0
-    assert "error_pct_fs = 0.1\n" in capsys.readouterr().out
-    assert post.main(wake_record(tmp_path, {14: 2e-3, 15: 8e-3})) == 0
+    print("reads 15 and 16 are read 15.5 and 16.5 periods after release, so 15 is judged")
+    wake_table(tmp_path, {14: 8e-3, 15: 2e-3}, valid_at=18)
+    assert run_post(tmp_path, "wake") == 0
+    printed = capsys.readouterr().out
+    assert "error_pct_fs = 0.1\n" in printed
+    assert "valid_delay_periods = 18\n" in printed
+    wake_table(tmp_path, {14: 2e-3, 15: 8e-3}, valid_at=18)
+    assert run_post(tmp_path, "wake") == 0
     assert "error_pct_fs = 0.4\n" in capsys.readouterr().out
+
+
+def test_post_wake_judges_the_read_that_valid_marks(tmp_path, capsys):
+    print("valid rising after 12 periods, on a read 6 mV off")
+    wake_table(tmp_path, {12: 6e-3}, valid_at=12)
+    assert run_post(tmp_path, "wake") == 0
+    printed = capsys.readouterr().out
+    assert "valid_delay_periods = 12\n" in printed
+    assert "error_pct_fs = 0.3\n" in printed
+
+
+def test_post_wake_fails_without_valid_or_a_running_reference(tmp_path, capsys):
+    print("valid never rising, valid between clock edges, a channel stuck at zero, a short record")
+    wake_table(tmp_path, valid_at=None)
+    assert run_post(tmp_path, "wake") == 1
+    assert "valid never rises" in capsys.readouterr().err
+    wake_table(tmp_path, valid_at=16.3)
+    assert run_post(tmp_path, "wake") == 1
+    assert "away from a falling clk edge" in capsys.readouterr().err
+    wake_table(tmp_path, stuck=True)
+    assert run_post(tmp_path, "wake") == 1
+    assert "running reference" in capsys.readouterr().err
+    assert run_post(tmp_path, "wake", "--last", "23") == 1
 
 
 def speed_record(fast_offset, conditioning_offset, slow_offsets):

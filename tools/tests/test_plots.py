@@ -12,7 +12,7 @@ sys.path.insert(0, str(TOOLS))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import plots  # noqa: E402
-from test_measure import ideal, synthetic, write_table  # noqa: E402
+from test_measure import ideal, logic_record, synthetic, wake_plan, write_table  # noqa: E402
 
 HEADER = "* run at tt, 3.3 V, 27 C\n.temp 27\n.param vdd=3.3\n.param vddd=1.2\n"
 OFFSETS = {
@@ -131,11 +131,11 @@ def test_settle_plot_checks_the_printed_figure(tmp_path, capsys):
 def test_post_arguments_come_from_the_run(tmp_path):
     print("a thd folder post-processed with a warm-up of 16")
     (tmp_path / "post.log.cmd").write_text("cd /repo && bash -e -o pipefail -c 'python3 tools/post.py thd --warmup 16'\n")
-    args = plots.post_arguments(tmp_path, 1.2)
-    assert (args.bench, args.warmup, args.points, args.cycles) == ("thd", 16, 64, 29)
+    args = plots.post_arguments(tmp_path, {"vdd": 3.3, "vddd": 1.2})
+    assert (args.bench, args.warmup, args.points, args.cycles, args.vdd) == ("thd", 16, 64, 29, 3.3)
     (tmp_path / "post.log.cmd").write_text("cd /repo && bash -c 'python3 tools/post.py thd --warmup many'\n")
     with pytest.raises(plots.PlotError):
-        plots.post_arguments(tmp_path, 1.2)
+        plots.post_arguments(tmp_path, {"vdd": 3.3, "vddd": 1.2})
 
 
 def test_conditions_come_from_the_deck_header(tmp_path):
@@ -164,3 +164,28 @@ def test_noise_density_must_be_whole(tmp_path):
     np.savetxt(path, np.column_stack([frequency, -np.ones(181)]))
     with pytest.raises(plots.PlotError):
         plots.read_density(path)
+
+
+def wake_run(root, printed_error):
+    folder = root / "spec" / "wake" / "tt"
+    folder.mkdir(parents=True)
+    plan, response, level = wake_plan({16: 1e-3})
+    table = logic_record(plan, response, valid_at=16)
+    table["v(vsig)"] = np.full_like(table["time"], level)
+    write_table(folder / "wake.dat", table)
+    (folder / "run.sp").write_text(HEADER)
+    (folder / "post.log.cmd").write_text("cd /repo && bash -e -o pipefail -c 'python3 tools/post.py wake'\n")
+    (folder / "post.log").write_text(f"error_pct_fs = {printed_error:g}\nvalid_delay_periods = 16\n")
+    return root
+
+
+def test_wake_plot_judges_the_record_as_the_run_did(tmp_path, capsys):
+    print("a wake whose read 16, the one valid marks, is 1 mV off the later reads")
+    out = tmp_path / "plots"
+    assert plots.main([str(wake_run(tmp_path / "run", 0.05)), "--out", str(out), "--only", "wake"]) == 0
+    assert "error 0.05 % FS from read 15" in capsys.readouterr().out
+    assert png_size(out / "wake.png") == (600, 400)
+
+    print("the same record against a log that printed twice the error")
+    assert plots.main([str(wake_run(tmp_path / "other", 0.1)), "--out", str(out), "--only", "wake"]) == 1
+    assert "wake error" in capsys.readouterr().err
