@@ -42,7 +42,8 @@ vclk clk_d clk_fast pulse(0 {vddd} {tslow-0.5n} 1n 1n {tslowper/2-1n} {tslowper}
 * rst_n is released once the supplies are up, with en and fast_req already high, so pd falls
 * and speed_fast rises at the third falling clk edge, at twake. Each range request is made two
 * periods before the rising edge at which range_x8 should move, at a different phase each
-* time. The last one returns to x8 at the first 200 kHz rising edge. The slow request is made
+* time. The logic moves range_x8 on the rising edge, the worst case for the converter's
+* sample. The last request returns to x8 at the first 200 kHz rising edge. The slow request is made
 * in the first 200 kHz p1, after the clock has dropped, and speed_fast falls at the third
 * 200 kHz falling edge.
 vrst rst_d 0 pwl(0 0 300n 0 301n {vddd})
@@ -76,10 +77,10 @@ set xtrtol=7
 * run 2 MS/s from the wake: 6 warm-up conversions, then x8 and x2 blocks of four
 * run 200 kS/s: two conversions on the fast bias, one during the change of bias, eight
 * warm-up conversions on the slow bias, then x8 at two levels
-* The output drops by 9 to 22 % FS in the p2 in which the bias falls, because the CMFB is still
-* at its 2 MS/s level, and then comes back by about half its distance each period. The ninth
-* conversion on the slow bias is within 8 uV of the level that the output holds after it
-* (tt, ss_hot and ss_cold, vicm 1.5 V).
+* In the p2 in which the bias falls, the CMFB is still at its 2 MS/s level and the output
+* common mode falls far below vcmo. It comes back by about half its distance each period, and
+* the ninth conversion on the slow bias is within 8 uV of the level that the output holds
+* after it (tt, ss_hot and ss_cold, vicm 1.5 V).
 tran 1n 76.8u 0 10n uic
 rusage time
 wrdata function.dat v(clk) v(vsig) v(smp) v(outp) v(outn) v(range_tag) v(xdut.pd) v(xdut.speed_fast) v(xdut.xchannel.xcap.r8)

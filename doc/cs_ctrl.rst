@@ -121,6 +121,105 @@ The planted fault ``tests/faults/wake_count_15.patch`` sets the wake count to 15
 check of ``signoff run`` applies it to a copy of the project and expects the ctrl_bench row to
 fail. Applied by hand to a clone, it gave 53 failures, one for each time valid rose early.
 
+With the transistor-level channel
+---------------------------------
+``caesura`` (``spice/caesura.spice``) is the channel with cs_ctrl in front of it. It has the
+ports of ``channel``, with clk, rst_n, en, range_req and fast_req in place of pd, range_x8 and
+speed_fast, and with valid and range_tag added. cs_ctrl runs in Icarus as one d_cosim instance
+with one input and one output vector (``rtl/cs_ctrl_cosim.sv``). Bridges read its inputs at half
+of vddd and drive its outputs from 0 to vddd with 0.2 ns edges through 200 ohm, which stands
+for the output stage of a logic cell. ``make netlists`` compiles the image
+``build/rtl/cs_ctrl.vvp``, which a deck names through ``$ROOT``, the project's root as the
+sign-off command sets it.
+
+Two limits of d_cosim shape every deck that includes ``caesura``:
+
+- Icarus runs only once in an ngspice process, so the deck holds a single transient. A second
+  transient after ``reset`` would run with the logic's outputs stuck.
+- With any XSPICE device in the circuit, ngspice lowers ``trtol`` from 7 to 1. The deck sets
+  ``set xtrtol=7`` before its transient, which keeps the step control of the other channel
+  benches and about halves the run time.
+
+The function and wake benches run through ``caesura`` and drive the requests and rst_n through
+the bench's driver fixture. rst_n is released at 300 ns, once the supplies are up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sequence
+     - Figures
+   * - function
+     - en, fast_req and range_req are high at reset, so pd falls and speed_fast rises at
+       1.5 us. Four range requests, at three phases of clk, move range_x8 three times among
+       the judged 2 MS/s conversions and back to x8 at the first 200 kHz rising edge. After
+       20 conversions at 2 MS/s the clock drops to 200 kHz with a p1 of 2.5 us.
+       fast_req falls in that p1, and speed_fast falls at the third 200 kHz falling edge.
+     - ``error_pct_fs``, ``tag_mismatches``
+   * - wake
+     - fast_req and range_req are high at reset and en rises at 0.6 us, so speed_fast rises at
+       1.5 us in power-down and pd falls at 2.0 us. 22 conversions follow at 2 MS/s.
+     - ``error_pct_fs``, ``valid_delay_periods``
+
+The function measurement judges each conversion against the gain of the range that
+cap_array's latch held while the conversion was amplified. It reads range_tag at each falling
+edge of smp and compares it with the gain (2 or 8) that lies nearer to the output over the
+input. ``tag_mismatches`` counts the judged reads where the two differ (row
+``function_range_tag``, at most 0). Every input of the bench is large enough that an output
+within the function limit lies nearer to its own gain. The judged reads are the 2 MS/s ones
+after six warm-up conversions, the two 200 kS/s ones on the fast bias and the 200 kS/s ones on
+the slow bias after eight warm-up conversions. The conversion during which the bias changes
+is not judged.
+
+The wake measurement gives ``valid_delay_periods``, the number of clk periods from the fall of
+pd to the first rise of valid (row ``wake_valid_delay``, exactly 16). The read that valid first
+marks is judged against the running reference together with the reads from the last one
+within 16 periods to the 20th, and the worst of them is ``error_pct_fs``. The running
+reference is the mean of reads 21 and 22.
+
+Both measurements stop with an error when any conversion after pd falls ran on the 2 MHz
+clock with the slow bias in its p1 or its p2.
+
+The results below come from ``signoff sim signoff/caesura.toml function wake`` at the corners
+named. The other corners were not run with the benches in this form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - ``error_pct_fs``
+     - Other figure
+   * - function
+     - tt, vicm 0.5 V
+     - 0.0191 % FS
+     - ``tag_mismatches`` 0
+   * - function
+     - tt, vicm 1.5 V
+     - 0.0203 % FS
+     - ``tag_mismatches`` 0
+   * - function
+     - ss_cold, vicm 0.5 V
+     - 0.0226 % FS
+     - ``tag_mismatches`` 0
+   * - function
+     - ss_cold, vicm 1.5 V
+     - 0.0236 % FS
+     - ``tag_mismatches`` 0
+   * - wake
+     - tt
+     - 0.000018 % FS
+     - ``valid_delay_periods`` 16
+
+At both corners the first judged conversion on the slow bias moved by 0.4 to 4.5 uV from the
+last warm-up conversion at the same input. The planted fault that drives S5 with p2, applied by
+hand to a clone, gave 44.96 % FS and 10 tag mismatches in both function runs at tt.
+
+On one ngspice thread at tt, with the new and the old deck run side by side on a machine that
+was otherwise idle, a function run (vicm 1.5 V) took 261.5 CPU-seconds against 251.6 for the
+earlier bench through ``channel`` (455.8 against 444.1 in a second pair), and a wake run took
+137.3 against 184.1.
+
 Implementation
 --------------
 You run the flow with ``make ctrl-flow``. The script ``flow/ctrl_flow.py`` takes cs_ctrl

@@ -4,7 +4,10 @@
 + vdd vddd vss
 
 * control logic, Icarus under d_cosim
-* The vvp image is built by make from rtl/cs_ctrl.sv and rtl/cs_ctrl_cosim.sv.
+* The vvp image is built by make from rtl/cs_ctrl.sv and rtl/cs_ctrl_cosim.sv. Icarus runs
+* only once in an ngspice process, so a deck with this cell must hold a single transient.
+* ngspice lowers trtol to 1 when any XSPICE device is present, and the decks set xtrtol=7 to
+* keep the step control of the other channel benches.
 actrlin [clk rst_n en range_req fast_req] [clk_l rst_n_l en_l range_req_l fast_req_l] ctrl_in
 actrl [clk_l rst_n_l en_l range_req_l fast_req_l] [pd_l range_x8_l speed_fast_l valid_l range_tag_l] ctrl_logic
 actrlout [pd_l range_x8_l speed_fast_l valid_l range_tag_l] [pd_q range_x8_q speed_fast_q valid_q range_tag_q] ctrl_out

@@ -82,7 +82,7 @@ def periods_and_bias(table, samples, vddd):
         if rise.size == 0 or fall.size == 0:
             raise WaveError(f"no whole period ends with the sample at {sample.sample_time * 1e6:.3f} us")
         period = sample.sample_time - fall[-1]
-        bias = (value_at(time, speed, rise[-1]) > vddd / 2.0, value_at(time, speed, sample.read_time) > vddd / 2.0)
+        bias = tuple(value_at(time, speed, instant) > vddd / 2.0 for instant in (rise[-1], sample.read_time))
         result.append((period, bias))
     return result
 
@@ -134,7 +134,7 @@ def run_function(args):
     settled = [sample for sample in slow[: args.slow_warmup] if sample.vin == slow_judged[0].vin]
     if settled:
         step = 1e6 * (slow_judged[0].vout - settled[-1].vout)
-        print(f"# the first judged 200 kS/s conversion moved {step:+.1f} uV from the last warm-up one at the same input")
+        print(f"# the first judged 200 kS/s conversion moved {step:+.1f} uV from the last warm-up one at its input")
     judged = sorted(fast_judged + slow_clock_fast_bias + slow_judged, key=lambda sample: sample.sample_time)
 
     # compare range_tag with the gain that each output shows
@@ -282,8 +282,9 @@ def arguments():
     parser.add_argument("--vddd", type=float, default=os.environ.get("SIGNOFF_VDDD"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--warmup", type=int, default=6,
-                        help="conversions dropped at the start of a 2 MS/s record, or after pd falls where the logic drives it")
-    parser.add_argument("--slow-warmup", type=int, default=1, help="200 kS/s conversions on the slow bias dropped first")
+                        help="2 MS/s conversions dropped at the start of a record, or after pd falls behind the logic")
+    parser.add_argument("--slow-warmup", type=int, default=1,
+                        help="200 kS/s conversions on the slow bias dropped first")
     parser.add_argument("--points", type=int, default=64)
     parser.add_argument("--cycles", type=int, default=29)
     parser.add_argument("--periods", type=int, default=16, help="periods after release within which the output must settle")

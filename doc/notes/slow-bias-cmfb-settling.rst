@@ -10,10 +10,14 @@ Cause
 Before, the bias fell while the clock still ran at 2 MHz, and five more 2 MHz periods brought
 the CMFB to its slow-speed level in small steps (see the note *Slow-speed runs fail at their
 first p1*). The clock and speed order of cs_ctrl forbids that, because a user could then read
-samples that settled for only two time constants. The bias now falls at a falling clk edge with the clock at 200 kHz, so the channel
-amplifies for 2.5 us on the slow bias with the CMFB still at its 2 MS/s level. That
-conversion is 9 to 22 % FS low (ss_cold to ss_hot, vicm 1.5 V), and the following ones come
-back by about half of the remaining distance each period:
+samples that settled for only two time constants. The bias now falls at a falling clk edge
+with the clock at 200 kHz, at the start of a 2.5 us p2. The CMFB control vcmfb still holds its
+2 MS/s level (0.756 V at tt), so the NMOS current sources sink more than the slowed amplifier
+supplies, and the output common mode falls to 0.14 V in that p2. That conversion is 9 to
+22 % FS low (ss_cold to ss_hot, vicm 1.5 V). vcmfb reaches its 200 kS/s level (0.578 V) within
+two periods, but the switched-capacitor CMFB brings the output common mode back to vcmo by
+only about half of the remaining distance each period (0.51, 0.77, 0.98, 1.09 and 1.15 V at
+the next reads at tt), and the differential output follows it:
 
 .. list-table::
    :header-rows: 1

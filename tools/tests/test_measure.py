@@ -286,7 +286,8 @@ def test_post_function_judges_each_conversion_in_its_latched_range(tmp_path, cap
     write_table(tmp_path / "function.dat", logic_record(function_plan(), ideal))
     assert run_post(tmp_path, "function", "--warmup", "2", "--slow-warmup", "1") == 0
     printed = capsys.readouterr().out
-    assert "# 8 conversions at 2 MS/s, at 200 kS/s 2 on the fast bias, 1 during the change of bias and 3 on the slow bias" in printed
+    assert ("# 8 conversions at 2 MS/s, at 200 kS/s 2 on the fast bias, 1 during the change of bias "
+            "and 3 on the slow bias") in printed
     assert figure(printed, "error_pct_fs") == pytest.approx(0.0, abs=1e-9)
     assert "tag_mismatches = 0\n" in printed
     assert printed.count(", shows x2, tag x2") == 3

@@ -30,6 +30,7 @@ hands a settled 2 Vpp differential output to the chip's 10-bit converter. It run
 | clkgen | xschem/clkgen.sch | Non-overlapping p1 and p2 with advanced-edge copies p1p and p2p |
 | lvlshift | xschem/lvlshift.sch | 1.2 V to 3.3 V level shifter |
 | channel | spice/channel.spice | The leaf cells wired to the top ports |
+| caesura | spice/caesura.spice | The channel with its control logic cs_ctrl, which runs in Icarus under ngspice's d_cosim |
 
 | Top port | Direction | Function |
 |---|---|---|
@@ -100,6 +101,8 @@ Rows of the project's own, which hold figures that the plan sets for the blocks:
 | Non-overlap of p1 and p2 | 2 to 5 ns | 2.44 to 4.09 ns | ff_cold | L | met |
 | Bias current spread | at most 15 % | 1.3 to 12.1 % | ss_cold | L | met |
 | Boot-switch stress over the kit's ratings, both switches, vicm 0.5 and 1.5 V | at most 0 V | -0.3 to 0 V | tt and ff_cold (Mdio, gate to bulk at the supply) | L | met |
+| Periods from the fall of pd to the rise of valid, channel with its logic | exactly 16 | 16 | tt | M | met at tt, other corners not run |
+| Judged reads whose range_tag differs from the gain that the output shows | at most 0 | 0 | tt and ss_cold, both input common modes | M | met at tt and ss_cold, other corners not run |
 
 The runs:
 
@@ -110,8 +113,11 @@ The runs:
 | J | `signoff run signoff/ota.toml`, and `signoff sim signoff/caesura.toml boot_stress` at the four corners | e0bcfcd |
 | K | `signoff sim signoff/caesura.toml offset --corner tt --samples 30`, and thd and power at tt, with the shorter records of the offset, thd and power benches | 35cd306 with those benches changed |
 | L | the closing `.ci/run` in a fresh clone with an empty HOME: `signoff run` of both configurations | 0499c9c |
+| M | `signoff sim signoff/caesura.toml function wake --corner tt`, and function at ss_cold, with both benches through the control logic | f74ba61 |
 
-Every figure in the tables comes from run L. Runs H to K were made on the way, and each
+Every figure in the tables comes from run L, except the last two rows of the project's own,
+which come from run M. In run M the function row gave 0.019 to 0.020 % FS at tt and 0.023 to
+0.024 % FS at ss_cold, and the wake row 0.000018 % FS at tt. Runs H to K were made on the way, and each
 gave the same figures for the rows it ran, except that run H's ota_loop run at ss_cold gave
 no value (before the bias nodeset) and the longer thd record of run H gave -79.8 to
 -79.6 dBc.
@@ -134,11 +140,11 @@ ota_loop prints the CPU time of its ngspice runs.
 
 | Bench | What one run simulates | Runs in CI | Time of all runs |
 |---|---|---|---|
-| function | 20 conversions at 2 MS/s, then 10 conditioning periods and 3 conversions at 200 kS/s | 8, and 2 for the S5 fault | 29 min, and 7 min |
+| function | 20 conversions at 2 MS/s, then 10 conditioning periods and 3 conversions at 200 kS/s (before run M) | 8, and 2 for the S5 fault | 29 min, and 7 min |
 | settle | four records of 8 conversions, two with a tenfold amplify phase | 4 | 8 min |
 | thd | 72 conversions at 2 MS/s | 2 | 14 min |
 | offset | 10 conversions at 2 MS/s, 4 conditioning periods and 4 conversions at 200 kS/s, one record | 30 | 62 min |
-| wake | a running reference and a wake from zero charge, 24 conversions | 4 | 12 min |
+| wake | a running reference and a wake from zero charge, 24 conversions (before run M) | 4 | 12 min |
 | power | 10 periods at 2 MS/s, then 10 conditioning and 3 at 200 kS/s | 1 | 2.5 min |
 | ota_loop | 16 operating points with .ac, 4 margin operating points | 4, and 4 in the amplifier's configuration | 0.9 to 2.2 CPU-min each |
 | boot_stress | 2.2 us of the clock path, both switches and the capacitor array | 8 | under 1 min each |
@@ -150,6 +156,18 @@ checks included) and 25.3 minutes of wall time on eight cores. The run before it
 budget of 200 (see the note *CI over its CPU budget*). A last `.ci/run`, on commit cee1049
 after the bias nodeset moved to an include of its own, gave the same figure for every row and
 took 176.0 user and 0.7 system CPU-minutes and 27.2 minutes of wall time.
+
+Since run M the function and wake benches run through the control logic, each in one record
+(see the document *Control logic (cs_ctrl)*). A function run holds 20 conversions at 2 MS/s
+after the wake and 13 at 200 kS/s: two on the fast bias, one during the change of bias, eight
+warm-up conversions and two judged ones on the slow bias. A wake run holds the wake from zero
+charge and 22 conversions, the last two being the running reference. Timed with
+`/usr/bin/time` on one thread at tt, the new and the old deck side by side on an otherwise
+idle machine, a function run took 261.5 CPU-seconds against 251.6, and 455.8 against 444.1
+in a second pair while the machine ran slower, which is 3 to 4 % more. A wake run took 137.3
+against 184.1, which is 25 % less. Applied to the times of run L, the function runs with
+those of the S5 fault should cost about 1.3 CPU-minutes more and the wake runs about 3 less.
+No whole CI run has been made with them.
 
 ## Running it
 
@@ -194,7 +212,8 @@ figure differs from the one in the run's log.
 
 The plots now in `doc/plots/` were drawn from `signoff sim signoff/caesura.toml settle
 ota_loop noise thd wake offset --corner tt --samples 4` on commit 978d27a, so the offset
-histograms hold 4 samples and not the 30 of a sign-off run.
+histograms hold 4 samples and not the 30 of a sign-off run. `wake.png` was drawn again from
+the wake run of run M, with the bench through the control logic.
 
 Run each block's shortest bench at the crossings outside the sign-off corners (not part of
 CI, about 30 minutes on eight cores):
