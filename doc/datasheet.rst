@@ -126,9 +126,10 @@ The channel without the logic is the cell ``channel``. It has the pins pd (power
 high), range_x8 and speed_fast in place of rst_n, en, range_req, fast_req, valid and
 range_tag, all on vddd. You use it when your own logic drives the channel.
 
-Note that no run in this datasheet simulates ``caesura`` at transistor level. Every channel
-figure comes from ``channel`` with pd, range_x8 and speed_fast driven by the testbench, and
-cs_ctrl is verified on its own (see `Control logic`_).
+The function and wake testbenches simulate ``caesura`` at transistor level, with cs_ctrl
+running in Icarus Verilog under ngspice's d_cosim, so the logic acts during the run. Every
+other channel figure comes from ``channel`` with pd, range_x8 and speed_fast driven by the
+testbench, and cs_ctrl is also verified on its own (see `Control logic`_).
 
 Operating conditions
 --------------------
@@ -227,7 +228,8 @@ The Source column names what was simulated:
   schematic", because blocks other than the amplifier are schematics.
 * *schematic*: schematics only.
 
-No figure in this datasheet comes from the real-number model.
+The rows marked *model* come from the real-number model, whose parameters come from block
+simulations at the same corner (see `Real-number model`_).
 
 .. list-table::
    :header-rows: 1
@@ -608,10 +610,13 @@ bias an x8 sample settles for only about two time constants and is at least 13 %
 
 With this order, valid is never high while clk runs at 2 MHz with the slow bias. The order is
 given in the document *Control logic (cs_ctrl)*, section *Clock and speed order*, and
-is checked there in both directions against the real-number model. The transistor testbenches
-change speed differently: they power up with the fast bias at 2 MHz, lower the bias while the
-clock still runs at 2 MHz for a few periods, and then run at 200 kHz. The sequence above has not
-been simulated at transistor level.
+is checked there in both directions against the real-number model. The function testbench
+goes slow in this order at transistor level, through the logic: it lowers clk to 200 kHz,
+requests slow, and judges x8 only after eight conversions on the slow bias, because the CMFB
+takes that long to reach its slow-speed level (a note in ``doc/notes/`` gives the steps). Going
+fast has not been simulated at transistor level. The offset and power testbenches, which drive
+``channel`` directly, still lower the bias while the clock runs at 2 MHz for a few periods
+before they switch to 200 kHz, as a conditioning step that a user must not copy.
 
 Range change
 ~~~~~~~~~~~~
@@ -620,10 +625,10 @@ range_req reaches range_x8 at the rising edge of clk that follows the second fal
 it changes. The range latch in cap_array takes it during the next p1, so every sample uses one
 range, and range_tag, set at the following falling edge, gives the range of the sample that you
 read at the next falling edge of smp (see `Timing`_). valid is not dropped by a range change.
-The function testbench toggles the range at a rising clock edge every four conversions and
-judges the samples on both sides of each change against the ideal gain (row *Output error*
-above). It does not yet compare range_tag with the gain it measures, because it runs without the
-logic.
+The function testbench makes its range changes through range_req, judges every sample on
+both sides of each change against the ideal gain of the range that the latch held (row
+*Output error* above), and counts the reads whose range_tag differs from the gain that the
+output shows (row *Range tag mismatches*).
 
 Control logic
 ~~~~~~~~~~~~~
@@ -779,8 +784,9 @@ other blocks are schematics.
 What was not run
 ----------------
 
-* The top level with the logic, ``caesura``, has not been simulated at transistor level. The
-  speed order and the range tag are checked only against the real-number model.
+* Only the function and wake testbenches simulate the top level with the logic, ``caesura``,
+  at transistor level. Going fast (raising clk to 2 MHz after valid) is checked only against
+  the real-number model.
 * Power in power-down, supply rejection, input bandwidth and crosstalk have no testbench.
 * Offset with 30 samples, THD and power ran at tt only in run N. The other corners come from
   run M and from the note on the second harmonic, as stated in each row.

@@ -174,8 +174,10 @@ def amplifier(folder, header, netlist, feedback, vdd):
     log = ngspice(folder, "model_amplifier", template.replace("$outputs", "").replace("$control", loop_control()))
 
     # A transient does not start with the 1 TH fixtures of the loop deck, so the slew deck
-    # holds the same nodes through 1 GOhm, which stays open for the microsecond of the step.
-    held, count = re.subn(r"(?m)^l(\w+) (\S+) (\S+) 1e12\s*$", r"r\1 \2 \3 1e9", template)
+    # holds the same nodes through 100 MOhm. That stays open for the 1.5 us of the step and
+    # keeps the summing nodes within the operating-point checks against junction leakage at
+    # 125 C, which moved them by 13 mV through 1 GOhm.
+    held, count = re.subn(r"(?m)^l(\w+) (\S+) (\S+) 1e12\s*$", r"r\1 \2 \3 1e8", template)
     if count != 6:
         raise BenchError(f"the loop template holds {count} fixtures, 6 expected")
     slew_log = ngspice(folder, "model_slew", held.replace("$outputs", SLEW_FIXTURE).replace("$control", slew_control(charge)))

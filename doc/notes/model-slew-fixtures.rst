@@ -17,9 +17,11 @@ current, and the first steps could not reconcile the nodes that it ties together
 
 Fix
 ---
-The slew deck is the same template with each 1 TH inductor replaced by 1 GOhm. The time
-constants with the node capacitances are milliseconds, so the resistors are open for the
-1.5 us of the step, and junction leakage moves the held nodes by about a millivolt at most,
-well inside the deck's operating-point checks. The loop deck keeps the inductors, because
-1 GOhm would load the loop below about 100 Hz. Both speeds then ran at tt, with a 1 V step in
-52.4 V/us (fast) and 8.9 V/us (slow).
+The slew deck is the same template with each 1 TH inductor replaced by a resistor, first
+1 GOhm. Both speeds then ran at tt, with a 1 V step in 52.4 V/us (fast) and 8.9 V/us (slow).
+In the first sign-off run of the model bench at ss_hot, junction leakage at 125 C pulled the
+summing nodes 12.9 mV above vcmi through 1 GOhm, every operating-point attempt failed the
+deck's 5 mV check, and the step was never simulated. The resistors are now 100 MOhm. With
+the node capacitances that is a time constant of about 0.4 ms, still open for the 1.5 us of
+the step, and the leakage moves the nodes by about 1.3 mV. The loop deck keeps the
+inductors, because a resistor would load the loop at low frequency.
