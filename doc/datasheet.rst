@@ -212,8 +212,11 @@ testbenches drive clk and every logic input with 1 ns edges through 200 ohm.
 Electrical characteristics
 --------------------------
 
-The figures come from runs of the sign-off command on this design. Run N is the closing CI run
-on commit f17d89c, run M the four-corner run of the transient testbenches in the document
+The figures come from runs of the sign-off command on this design. Run P is the closing CI run
+on commit e75fb02, with the function and wake testbenches through the control logic, the
+offset testbench with one 200 kS/s conversion a range, and the model bench. Run N is the CI run
+before those changes, on commit f17d89c, and gave the same figures as run P for every row whose
+testbench did not change. Run M the four-corner run of the transient testbenches in the document
 *Crossings* (section *Transient benches at the four corners*) on commit d603e98, whose
 circuits are the same as those of f17d89c. Typ is the figure at tt. Min and Max are the extremes
 over the four corners, and over both ranges, both speeds and both input common modes where the
@@ -226,6 +229,7 @@ The Source column names what was simulated:
   only, fingers merged, the input pair in its drawn units) and every other block as its
   schematic with estimated wire loads. The sign-off command reports these rows as "on the
   schematic", because blocks other than the amplifier are schematics.
+* *layout + schematic + logic*: the same, with cs_ctrl running in Icarus Verilog under d_cosim.
 * *schematic*: schematics only.
 
 The rows marked *model* come from the real-number model, whose parameters come from block
@@ -244,14 +248,14 @@ simulations at the same corner (see `Real-number model`_).
      - Run
      - Source
    * - Output error against 8 or 2 times the input (% FS)
-     - x8 and x2 at 2 MS/s, x8 at 200 kS/s, range toggled every four conversions, vicm 0.5
-       and 1.5 V
-     - 0.0100
+     - x8 and x2 at 2 MS/s, x8 at 200 kS/s, range changed through the logic, vicm 0.5 and
+       1.5 V
+     - 0.0157
      - 0.0191 to 0.0203
      - 0.0249
      - at most 0.5
-     - N
-     - layout + schematic
+     - P
+     - layout + schematic + logic
    * - Settling error, x8 (% FS)
      - 2 MS/s, 0.95 FS step, against a tenfold amplify phase
      - 0.0000087
@@ -354,7 +358,7 @@ simulations at the same corner (see `Real-number model`_).
      - 0.63
      -
      - at most 1.5
-     - N
+     - P
      - layout + schematic
    * - Input offset sigma, x2, 200 kS/s (mV)
      - 30 mismatch samples
@@ -362,16 +366,17 @@ simulations at the same corner (see `Real-number model`_).
      - 0.78
      -
      - at most 1.5
-     - N
+     - P
      - layout + schematic
    * - Output error 16 periods after power-down ends (% FS)
-     - x8, 2 MS/s, 0.9 FS input
-     - 0.00027
-     - 0.00084
-     - 0.015
+     - x8, 2 MS/s, 0.9 FS input, wake through the logic, against the same record's
+       conversions 21 and 22
+     - 0.000011
+     - 0.000018
+     - 0.00012
      - at most 0.1
-     - N
-     - layout + schematic
+     - P
+     - layout + schematic + logic
    * - Bias start-up (ns)
      - From zero and from power-down, both speeds
      - 658
@@ -444,11 +449,27 @@ simulations at the same corner (see `Real-number model`_).
      - at most 0 (project's own)
      - N
      - schematic
+   * - Range tag mismatches
+     - Reads whose range_tag differs from the gain that the output shows, function testbench
+     - 0
+     - 0
+     - 0
+     - 0 (project's own)
+     - P
+     - layout + schematic + logic
+   * - valid delay after a wake (periods)
+     - From the fall of pd to the rise of valid
+     - 16
+     - 16
+     - 16
+     - exactly 16 (project's own)
+     - P
+     - layout + schematic + logic
 
-The worst corners are ss_hot for settling in x8, DC gain, noise, saturation margin and bias
-start-up, ss_cold for settling in x2, the differential phase margin, the wake error and the bias
+The worst corners are ss_hot for settling in x8, DC gain, noise, saturation margin, the wake
+error and bias start-up, ss_cold for settling in x2, the differential phase margin and the bias
 spread, and ff_cold for the output error, the gain-boost and common-mode margins, the non-overlap
-and the lead. The amplifier's own configuration runs the same loop testbench on the extracted
+and the advance of p1p and p2p. The amplifier's own configuration runs the same loop testbench on the extracted
 amplifier, with the bias and the capacitor array as schematics, and gives the same differential
 phase margins, 85.4 to 91.1 deg, with DRC and LVS clean (run N). The
 offset, THD and power rows of the specification are set at tt, so run N runs them at tt alone.
@@ -564,7 +585,7 @@ C
     smp falls and your converter takes sample n, with valid and range_tag as set at B.
 
 Read valid and range_tag at the falling edge of smp, or anywhere in the half period around it.
-smp is a vdd-level signal. The lead and non-overlap figures are the rows of the table above
+smp is a vdd-level signal. The advance and non-overlap figures are the rows of the table above
 (run N, clock testbench).
 
 Modes and sequences
@@ -590,8 +611,8 @@ current is off, and the amplifier and CMFB nodes are pulled to fixed levels.
 Drive en high to wake the channel. pd falls at the third falling edge of clk, the bias restarts
 through its start-up circuit, the boot capacitors precharge in their first p2 and the CMFB
 reconverges. valid rises exactly 16 clk periods after pd falls. At 2 MS/s the last read within
-16 periods of pd falling and the five reads after it are within 0.015 % FS of a running channel
-(worst corner, run N), against the specification's 0.1 % FS. At tt the output stays near zero for the first four reads after pd falls, and every
+16 periods of pd falling, which valid marks, is within 0.00012 % FS of the channel's settled
+output (worst corner, run P), against the specification's 0.1 % FS. At tt the output stays near zero for the first four reads after pd falls, and every
 read from the sixth on is within 0.1 % FS (wake plot below), so the first samples after a wake
 are wrong by up to half of full scale and valid holds them off.
 
@@ -613,7 +634,8 @@ given in the document *Control logic (cs_ctrl)*, section *Clock and speed order*
 is checked there in both directions against the real-number model. The function testbench
 goes slow in this order at transistor level, through the logic: it lowers clk to 200 kHz,
 requests slow, and judges x8 only after eight conversions on the slow bias, because the CMFB
-takes that long to reach its slow-speed level (a note in ``doc/notes/`` gives the steps). Going
+takes that long to reach its slow-speed level (see the note *Slow conversions are off after
+the change of bias at 200 kHz*). Going
 fast has not been simulated at transistor level. The offset and power testbenches, which drive
 ``channel`` directly, still lower the bias while the clock runs at 2 MHz for a few periods
 before they switch to 200 kHz, as a conditioning step that a user must not copy.
@@ -741,41 +763,170 @@ Logic inputs
     with 1 ns edges and 5 fF of pin load, and the clock with a duty cycle of 50 %. Other duty
     cycles and edges were not simulated.
 
+Real-number model
+-----------------
+
+``model/caesura.sv`` is a model of ``channel`` with real-valued inputs and outputs for your
+system simulations in a Verilog simulator (it runs in Icarus Verilog). It takes the input when
+clk falls, moves it to the output in p2 with the gain Cs/Cf (1 - 1/(beta A0)), an offset and
+the output step of charge injection, settles by slewing and then with the loop's time
+constant, follows range_x8, speed_fast and pd as the circuit does, and adds input-referred
+noise as a seeded Gaussian when you set NOISE. The document *Real-number model* gives its
+equations, its parameters and the block simulations that set them.
+
+The model bench of the sign-off run sets every parameter from block simulations at the
+corner, on the same netlists as the channel testbenches (the amplifier extracted, the other
+blocks as schematics), and compares the model with the transistor channel on a 16-step x8
+staircase from -0.9 FS to +0.9 FS at 2 MS/s. The table gives the parameters and the results
+of run O. The specification's limit for the agreement is 0.02 % FS, and its stretch aim for
+SNDR is 58 dB. The finite-gain error is held below 0.01 % by a row of the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Cs/Cf, x8
+     - 8.00001
+     - 8.00000
+     - 8.00001
+     - 7.99998
+   * - Cs/Cf, x2
+     - 2.00009
+     - 2.00068
+     - 2.00020
+     - 2.00003
+   * - Feedback factor, x8
+     - 0.0656
+     - 0.0695
+     - 0.0682
+     - 0.0612
+   * - Feedback factor, x2
+     - 0.2080
+     - 0.2189
+     - 0.2152
+     - 0.1958
+   * - A0, 2 MS/s bias (dB)
+     - 146.7
+     - 130.4
+     - 148.1
+     - 146.0
+   * - A0, 200 kS/s bias (dB)
+     - 145.7
+     - 116.9
+     - 145.9
+     - 144.5
+   * - Loop crossover, x8, 2 MS/s (MHz)
+     - 8.06
+     - 6.19
+     - 8.61
+     - 9.80
+   * - Loop crossover, x2, 2 MS/s (MHz)
+     - 19.43
+     - 14.45
+     - 20.27
+     - 24.28
+   * - Loop crossover, x8, 200 kS/s (MHz)
+     - 1.75
+     - 1.23
+     - 1.88
+     - 2.33
+   * - Loop crossover, x2, 200 kS/s (MHz)
+     - 4.17
+     - 2.86
+     - 4.41
+     - 5.68
+   * - Fastest output rate, 2 MS/s (V/us)
+     - 52.4
+     - 48.2
+     - 55.1
+     - 60.8
+   * - Fastest output rate, 200 kS/s (V/us)
+     - 8.9
+     - 6.6
+     - 8.9
+     - 11.4
+   * - Systematic input offset (uV)
+     - 0.0000
+     - 0.0013
+     - 0.0000
+     - 0.0000
+   * - Output at zero input, x8 (mV)
+     - 0.128
+     - 0.107
+     - 0.125
+     - 0.153
+   * - Output at zero input, x2 (mV)
+     - 0.073
+     - 0.064
+     - 0.058
+     - 0.085
+   * - Input-referred noise (uV rms)
+     - 92.5
+     - 100.8
+     - 77.0
+     - 87.6
+   * - Finite-gain error, x8 (%)
+     - 0.000079
+     - 0.002051
+     - 0.000074
+     - 0.000097
+   * - Model against transistors (% FS)
+     - 0.0138
+     - 0.0049
+     - 0.0103
+     - 0.0170
+   * - SNDR, x8, 0.9 FS, 4096 conversions (dB)
+     - 58.61
+     - 57.87
+     - 60.21
+     - 59.09
+
+The model is linear. It leaves out the input switch's distortion, so use the THD figures above
+for x2 near full scale. At tt, ss_cold and ff_cold the transistors' x8 gain sits 1.9e-4 to
+3.4e-4 below the model's, and at ss_hot 1.1e-4 above it, which is most of the difference in
+the table. The document *Real-number model* (section *What the model leaves out*) gives the
+two causes that a probe run found. The timing parameters (non-overlap, read instant, bias
+start-up) are the design values and are not simulated by the model bench.
+
 Plots
 -----
 
-Each plot is drawn by the plot script from the records of run N at tt (3.3 V, 27 C), and its
+Each plot is drawn by the plot script from the records of run P at tt (3.3 V, 27 C), and its
 title names the run and the corner. In every one the amplifier is its extracted layout and the
 other blocks are schematics.
 
 .. figure:: plots/settle.png
 
    x8 step from -0.95 FS to +0.95 FS at 2 MS/s with the converter's read, and the error against
-   the same step with a tenfold amplify phase (run N, tt).
+   the same step with a tenfold amplify phase (run P, tt).
 
 .. figure:: plots/loop_gain.png
 
    Magnitude and phase of the differential loop gain in p2 at the 2 MS/s bias, x8 and x2
-   (run N, tt).
+   (run P, tt).
 
 .. figure:: plots/noise.png
 
    Input-referred density of the p2 amplifier noise, and the shares of the noise estimate in x8
-   at 2 MS/s (run N, tt).
+   at 2 MS/s (run P, tt).
 
 .. figure:: plots/thd.png
 
    Spectrum of 64 held samples, x2 at 2 MS/s with a 1.8 Vpp output, at the input common mode
-   with the higher THD (run N, tt, vicm 1.5 V).
+   with the higher THD (run P, tt, vicm 1.5 V).
 
 .. figure:: plots/offset.png
 
-   Input-referred offset of the 30 mismatch samples, both ranges and both speeds (run N, tt).
+   Input-referred offset of the 30 mismatch samples, both ranges and both speeds (run P, tt).
 
 .. figure:: plots/wake.png
 
-   Output after power-down ends, against a running channel, with the 0.1 % FS band and the mark
-   at 16 periods (run N, tt).
+   Output after the logic releases power-down, against the same record's conversions 21 and 22,
+   with the 0.1 % FS band and the mark at 16 periods (run P, tt).
 
 .. figure:: plots/ota_layout.png
 
@@ -788,7 +939,7 @@ What was not run
   at transistor level. Going fast (raising clk to 2 MHz after valid) is checked only against
   the real-number model.
 * Power in power-down, supply rejection, input bandwidth and crosstalk have no testbench.
-* Offset with 30 samples, THD and power ran at tt only in run N. The other corners come from
+* Offset with 30 samples, THD and power ran at tt only in runs N and P. The other corners come from
   run M and from the note on the second harmonic, as stated in each row.
 * vcmi and vcmo were simulated only at 1.6 V and 1.2 V, from 10 ohm, and the output only with
   the 1 pF sampler.

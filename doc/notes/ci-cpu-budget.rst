@@ -34,3 +34,27 @@ user and 0.7 system CPU-minutes and 25.3 minutes of wall time on eight cores, wi
 figure as before.
 A last run on commit cee1049, with the same benches, took 176.0 user and 0.7 system
 CPU-minutes, so the same tree varies by about 8% from run to run on this machine.
+
+Eight simulations at once
+-------------------------
+Run O of the README, the first ``.ci/run`` with the model bench, the control logic in the
+function and wake benches and the boost fault (commit f6f0566, a fresh clone on an otherwise
+idle machine), took 320.0 user and 1.5 system CPU-minutes and 52.4 minutes of wall time, with
+eight simulations at once. On the same machine the same benches had cost run N 229 CPU-minutes
+without the model bench and the boost fault, while other simulations shared it. The offset
+samples of run O took about 1.7 times the analysis time of run L for 14 % fewer time points,
+and the model bench at tt took 372 CPU-seconds there against 210 in a ``signoff sim`` beside
+two other simulations.
+
+``.ci/run`` now passes ``-j`` to the sign-off command with the machine's core count, at most
+four, which on a two-core machine is two, as before. Run P, the same tree with four at once
+(commit e75fb02), took 259.7 user and 1.6 system CPU-minutes and 74.6 minutes of wall time,
+19 % less CPU time than run O. The model bench at tt still took 374 CPU-seconds there, so
+part of the cost is this machine and not the number of runs at once.
+
+Run P is still 61 CPU-minutes over the budget, and the item stays open. The largest shares of
+its analysis time are the 30 offset samples (74 min), the function runs with those of the S5
+fault (50 min), the model bench with its fault (30 CPU-min), thd (20 min) and wake (16 min).
+The next levers are the offset bench's ten 2 MS/s conversions, of which the first six are
+warm-up, and the function bench's eight warm-up conversions on the slow bias, of which the
+first judged one is within 30 uV of its settled level after six.

@@ -33,6 +33,8 @@ corners, timing and modes.
 | lvlshift | xschem/lvlshift.sch | 1.2 V to 3.3 V level shifter |
 | channel | spice/channel.spice | The leaf cells wired to the top ports |
 | caesura | spice/caesura.spice | The channel with its control logic cs_ctrl, which runs in Icarus under ngspice's d_cosim |
+| cs_ctrl | rtl/cs_ctrl.sv | Control logic on vddd: request synchronisers, wake count, valid and the range tag of each sample |
+| caesura (model) | model/caesura.sv | Real-number model of `channel`, with its record testbench `model/caesura_record_tb.sv` |
 
 | Top port | Direction | Function |
 |---|---|---|
@@ -45,6 +47,10 @@ corners, timing and modes.
 | speed_fast | in | 1 selects the 2 MS/s bias, 0 the 200 kS/s bias |
 | smp | out | p2p, the converter's sampling strobe |
 | vdd, vddd, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, ground |
+
+These are the ports of `channel`. The top level with the logic, `caesura`, takes rst_n, en,
+range_req and fast_req in place of pd, range_x8 and speed_fast and gives valid and range_tag;
+the datasheet (`doc/datasheet.rst`) gives its pins and sequences.
 
 ## Layout
 
@@ -62,49 +68,64 @@ capacitance.
 
 ## Results
 
-The figures below come from `signoff` runs of this tree on 2026-12-22, each named in the
-last column, at the four corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V,
--40 C) and ff_cold (3.6 V, -40 C). In every channel bench the amplifier is its extracted
-layout (merged fingers, the input pair in its drawn units) and the other blocks are their
-schematics with estimated wire loads. The sign-off command reports such rows as "on the
-schematic", because the other blocks are schematics. A row marked open is listed with its
+The figures below come from run P, the closing `.ci/run` of this tree, on 2026-12-23, at the
+four corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold
+(3.6 V, -40 C). In every channel bench the amplifier is its extracted layout (merged fingers,
+the input pair in its drawn units) and the other blocks are their schematics with estimated
+wire loads. The sign-off command reports such rows as "on the schematic", because the other
+blocks are schematics. The function and wake benches run the channel with its control logic
+under d_cosim. The model rows come from the real-number model, whose parameters the model
+bench takes from block simulations at the same corner. A row marked open is listed with its
 reason in `signoff/pending`.
 
-| Row | Limit | Result | Worst at | Run | Status |
-|---|---|---|---|---|---|
-| Function, typical | at most 0.5 % FS | 0.018 to 0.019 % FS | tt, vicm 1.5 V | L | met |
-| Function, every corner | at most 0.5 % FS | 0.010 to 0.023 % FS | ff_cold, vicm 1.5 V | L | met |
-| Settling, x8 | at most 0.05 % FS | 0.0046 % FS | ss_hot | L | met |
-| Settling, x2 | at most 0.05 % FS | 0.00016 % FS | ss_cold | L | met |
-| OTA DC gain | at least 90 dB | 116.5 to 148.1 dB | ss_hot, slow x2 p2 | L | met |
-| Differential phase margin | at least 60 deg | 85.4 to 91.1 deg | ss_cold | L | met |
-| CMFB phase margin, p1 and p2 | at least 45 deg | 85.9 to 90.6 deg | ff_cold | L | met |
-| Boost phase margin | at least 45 deg | 56.6 to 76.2 deg | ff_cold, PMOS boost | L | met |
-| Phase margin, amplifier alone (drawn) | at least 60 deg | 85.4 to 91.1 deg | ss_cold | L | met |
-| Input-referred noise, x8 (estimate) | at most 120 uV | 76.9 to 100.8 uV | ss_hot | L | met |
-| Input-referred noise, x8, stretch | at most 100 uV | 100.8 uV | ss_hot | L | missed (stretch, gates nothing) |
-| THD, x2, 1.8 Vpp | at most -66 dBc | -79.9 to -79.6 dBc | tt, vicm 1.5 V | L | met |
-| Offset sigma, x8, 2 MS/s | at most 1.5 mV | 0.70 mV (30 samples) | tt | L | met |
-| Offset sigma, x2, 2 MS/s | at most 1.5 mV | 0.85 mV (30 samples) | tt | L | met |
-| Offset sigma, x8, 200 kS/s | at most 1.5 mV | 0.60 mV (30 samples) | tt | L | met |
-| Offset sigma, x2, 200 kS/s | at most 1.5 mV | 0.74 mV (30 samples) | tt | L | met |
-| Wake, 16 periods after pd | at most 0.1 % FS | 0.00027 to 0.015 % FS | ss_cold | L | met |
-| Bias start-up | at most 2000 ns | 619 to 950 ns | ss_hot | L | met |
-| Power, 2 MS/s | at most 6 mW | 1.57 mW | tt | L | met |
-| Power, 200 kS/s | at most 1 mW | 0.204 mW | tt | L | met |
-| Model agreement, SNDR, control logic | | not built | | | open |
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| Function, typical | at most 0.5 % FS | 0.019 to 0.020 % FS | tt, vicm 1.5 V | met |
+| Function, every corner | at most 0.5 % FS | 0.016 to 0.025 % FS | ff_cold, vicm 1.5 V | met |
+| Settling, x8 | at most 0.05 % FS | 0.0046 % FS | ss_hot | met |
+| Settling, x2 | at most 0.05 % FS | 0.00014 % FS | ss_cold | met |
+| OTA DC gain | at least 90 dB | 116.5 to 148.1 dB | ss_hot, slow x2 p2 | met |
+| Differential phase margin | at least 60 deg | 85.4 to 91.1 deg | ss_cold | met |
+| CMFB phase margin, p1 and p2 | at least 45 deg | 85.9 to 90.6 deg | ff_cold | met |
+| Boost phase margin | at least 45 deg | 56.6 to 76.2 deg | ff_cold, PMOS boost | met |
+| Phase margin, amplifier alone (drawn) | at least 60 deg | 85.4 to 91.1 deg | ss_cold | met |
+| Input-referred noise, x8 (estimate) | at most 120 uV | 76.9 to 100.8 uV | ss_hot | met |
+| Input-referred noise, x8, stretch | at most 100 uV | 100.8 uV | ss_hot | missed (stretch, gates nothing) |
+| THD, x2, 1.8 Vpp | at most -66 dBc | -84.3 to -84.1 dBc | tt, vicm 1.5 V | met |
+| Offset sigma, x8, 2 MS/s | at most 1.5 mV | 0.76 mV (30 samples) | tt | met |
+| Offset sigma, x2, 2 MS/s | at most 1.5 mV | 0.92 mV (30 samples) | tt | met |
+| Offset sigma, x8, 200 kS/s | at most 1.5 mV | 0.63 mV (30 samples) | tt | met |
+| Offset sigma, x2, 200 kS/s | at most 1.5 mV | 0.78 mV (30 samples) | tt | met |
+| Wake, 16 periods after pd | at most 0.1 % FS | 0.00001 to 0.00012 % FS | ss_hot | met |
+| Bias start-up | at most 2000 ns | 658 to 931 ns | ss_hot | met |
+| Power, 2 MS/s | at most 6 mW | 1.60 mW | tt | met |
+| Power, 200 kS/s | at most 1 mW | 0.229 mW | tt | met |
+| Model against transistors, 16-step x8 staircase | at most 0.02 % FS | 0.0049 to 0.0170 % FS | ff_cold | met |
+| SNDR, x8, long record (model), stretch | at least 58 dB | 57.9 to 60.2 dB | ss_hot | missed at ss_hot (stretch, gates nothing) |
+| Control logic testbench failures | 0 | 0 | | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | met |
+| Worst slack, slow corner, 5 % derate | at least 0 ns | 0.409 ns | | met |
+| Worst slack, fast corner, 5 % derate | at least 0 ns | 0.142 ns | | met |
+| Routing violations | 0 | 0 | | met |
 
 Rows of the project's own, which hold figures that the plan sets for the blocks:
 
-| Row | Limit | Result | Worst at | Run | Status |
-|---|---|---|---|---|---|
-| Saturation margin of the stacked devices | at least 0.1 V | 0.136 to 0.205 V | ss_hot, NMOS cascode | L | met |
-| Lead of p1p and p2p | 1 to 3 ns | 1.28 to 2.54 ns | ff_cold | L | met |
-| Non-overlap of p1 and p2 | 2 to 5 ns | 2.44 to 4.09 ns | ff_cold | L | met |
-| Bias current spread | at most 15 % | 1.3 to 12.1 % | ss_cold | L | met |
-| Boot-switch stress over the kit's ratings, both switches, vicm 0.5 and 1.5 V | at most 0 V | -0.3 to 0 V | tt and ff_cold (Mdio, gate to bulk at the supply) | L | met |
-| Periods from the fall of pd to the rise of valid, channel with its logic | exactly 16 | 16 | tt | M | met at tt, other corners not run |
-| Judged reads whose range_tag differs from the gain that the output shows | at most 0 | 0 | tt and ss_cold, both input common modes | M | met at tt and ss_cold, other corners not run |
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| Saturation margin of the stacked devices | at least 0.1 V | 0.136 to 0.205 V | ss_hot, NMOS cascode | met |
+| Lead of p1p and p2p | 1 to 3 ns | 1.28 to 2.54 ns | ff_cold | met |
+| Non-overlap of p1 and p2 | 2 to 5 ns | 2.46 to 4.16 ns | ff_cold | met |
+| Bias current spread | at most 15 % | 1.3 to 12.1 % | ss_cold | met |
+| Boot-switch stress over the kit's ratings, both switches, vicm 0.5 and 1.5 V | at most 0 V | -0.3 to 0 V | tt and ff_cold (Mdio, gate to bulk at the supply) | met |
+| Bias start-up after a 20 us or 200 us supply ramp and a dip to 1 V, pd low, 30 mismatch samples at tt and ss_cold | at most 2 us | 0 us in every sample | | met |
+| The same at the four corners without mismatch | at most 2 us | 0 us | | met |
+| Periods from the fall of pd to the rise of valid, channel with its logic | exactly 16 | 16 | | met |
+| Reads whose range_tag differs from the gain that the output shows, both input common modes | 0 | 0 | | met |
+| Finite-gain error of x8, 1/(beta A0), model parameter, tt | at most 0.01 % | 0.000079 % | tt | met |
+
+The bias start-up figure is the time from the end of the ramp or dip until every output
+current stays within 5 % of its final value, so 0 us means that every current is already
+there when the ramp or dip ends.
 
 The runs:
 
@@ -114,15 +135,17 @@ The runs:
 | I | `signoff sim signoff/caesura.toml ota_loop noise --corner tt,ss_hot,ss_cold,ff_cold`, after the bias nodeset of the loop and noise decks | 90a1959 |
 | J | `signoff run signoff/ota.toml`, and `signoff sim signoff/caesura.toml boot_stress` at the four corners | e0bcfcd |
 | K | `signoff sim signoff/caesura.toml offset --corner tt --samples 30`, and thd and power at tt, with the shorter records of the offset, thd and power benches | 35cd306 with those benches changed |
-| L | the closing `.ci/run` in a fresh clone with an empty HOME: `signoff run` of both configurations | 0499c9c |
-| M | `signoff sim signoff/caesura.toml function wake --corner tt`, and function at ss_cold, with both benches through the control logic | f74ba61 |
+| L | a closing `.ci/run` in a fresh clone with an empty HOME | 0499c9c |
+| M | the transient benches at the four corners, recorded in the document *Crossings* | d603e98 |
+| N | a closing `.ci/run` in a fresh clone with an empty HOME, after the bias start-up and the boot switch were mended, on a machine shared with other simulations | f17d89c |
+| O | a `.ci/run` in a fresh clone with the model bench, the logic in the function and wake benches and the boost fault; the model bench stopped at ss_hot (see the note *Slew step with the loop fixtures*) | f6f0566 |
+| P | the closing `.ci/run` in a fresh clone with an empty HOME: `signoff run` of both configurations and the tests | e75fb02 |
 
-Every figure in the tables comes from run L, except the last two rows of the project's own,
-which come from run M. In run M the function row gave 0.019 to 0.020 % FS at tt and 0.023 to
-0.024 % FS at ss_cold, and the wake row 0.000018 % FS at tt. Runs H to K were made on the way, and each
-gave the same figures for the rows it ran, except that run H's ota_loop run at ss_cold gave
-no value (before the bias nodeset) and the longer thd record of run H gave -79.8 to
--79.6 dBc.
+Every figure in the tables comes from run P. Run O gave the same figure for every row that it
+measured, and did not measure the model rows at ss_hot. Run N, before the function, wake and
+offset benches changed, gave the same figures as run P for every other row. Runs L and earlier
+were made before the boot switch was widened, which moved the THD, offset and power figures
+(see the note *Second harmonic of the single-sided input at 3.0 V*).
 
 The noise figure is an estimate: `.noise` of the amplifier in the p2 state, integrated from
 1 Hz to 1 GHz, the share of the p1 noise that S5 stores on Cf, and the sampled kT/C of the
@@ -131,45 +154,36 @@ analysis. Magic's extraction counts each transistor's gate area once more as pol
 substrate, so the amplifier's inputs and vcmfb carry about 110 to 130 fF more than the layout does,
 which makes the offset, noise and settling figures slightly pessimistic.
 
-The crossings outside the sign-off corners are recorded in the document *Crossings*.
+The crossings outside the sign-off corners are recorded in the document *Crossings*. The
+datasheet (`doc/datasheet.rst`) gives the figures over the corners for a designer who
+integrates the channel, and the document *Real-number model* describes the model and its bench.
 
 ## Simulation time
 
-One ngspice thread runs each simulation. The times below come from run L. For the deck
-benches they are ngspice's analysis times, which its timer counts as elapsed time while up
-to eight runs share the machine's eight cores, so they are upper bounds of the CPU time.
-ota_loop prints the CPU time of its ngspice runs.
+One ngspice thread runs each simulation, and CI runs at most four at once. The times below
+come from run P. For the deck benches they are ngspice's analysis times, which its timer
+counts as elapsed time while other runs share the machine, so they are upper bounds of the
+CPU time. The model bench and ota_loop print the CPU time of their simulations.
 
 | Bench | What one run simulates | Runs in CI | Time of all runs |
 |---|---|---|---|
-| function | 20 conversions at 2 MS/s, then 10 conditioning periods and 3 conversions at 200 kS/s (before run M) | 8, and 2 for the S5 fault | 29 min, and 7 min |
-| settle | four records of 8 conversions, two with a tenfold amplify phase | 4 | 8 min |
-| thd | 72 conversions at 2 MS/s | 2 | 14 min |
-| offset | 10 conversions at 2 MS/s, 4 conditioning periods and 4 conversions at 200 kS/s, one record | 30 | 62 min |
-| wake | a running reference and a wake from zero charge, 24 conversions (before run M) | 4 | 12 min |
-| power | 10 periods at 2 MS/s, then 10 conditioning and 3 at 200 kS/s | 1 | 2.5 min |
-| ota_loop | 16 operating points with .ac, 4 margin operating points | 4, and 4 in the amplifier's configuration | 0.9 to 2.2 CPU-min each |
+| function | with the logic, one record: the wake, 20 conversions at 2 MS/s, and 13 at 200 kS/s with eight warm-up conversions on the slow bias | 8, and 2 for the S5 fault | 37 min, and 13 min |
+| settle | four records of 8 conversions, two with a tenfold amplify phase | 4 | 9 min |
+| thd | 72 conversions at 2 MS/s | 2 | 20 min |
+| offset | 10 conversions at 2 MS/s, 4 conditioning periods and 2 conversions at 200 kS/s, one record | 30 | 74 min |
+| wake | with the logic, one record: a wake from zero charge and 22 conversions | 4 | 16 min |
+| power | 10 periods at 2 MS/s, then 10 conditioning and 3 at 200 kS/s | 1 | 5.2 min |
+| model | cap_array at 1 MHz, 4 loop cases with .ac, 2 charge steps, the noise deck, 26 conversions of the channel at 2 MS/s, then 2 model runs in Icarus | 4, and 1 for the boost fault | 25.0 CPU-min, and 5.2 CPU-min for the boost fault |
+| ota_loop | 16 operating points with .ac, 4 margin operating points | 4, 4 in the amplifier's configuration, and 4 for the boost fault | 9.0 CPU-min, 7.9 CPU-min in the amplifier's configuration, and 4.8 CPU-min for the boost fault |
+| bias_ramp | the bias cell through two supply ramps and a dip | 64, and 60 for the injector fault | under 10 s each |
 | boot_stress | 2.2 us of the clock path, both switches and the capacitor array | 8 | under 1 min each |
 | noise, clock, bias_start | operating points, .ac and .noise, short transients | 4 each | under 1 min each |
 
-Run L took 163.4 user and 0.7 system CPU-minutes (every ngspice run, the extraction and the
-checks included) and 25.3 minutes of wall time on eight cores. The run before it, on commit
-35cd306 with the longer offset, thd and power records, took 201.6 CPU-minutes, over the
-budget of 200 (see the note *CI over its CPU budget*). A last `.ci/run`, on commit cee1049
-after the bias nodeset moved to an include of its own, gave the same figure for every row and
-took 176.0 user and 0.7 system CPU-minutes and 27.2 minutes of wall time.
-
-Since run M the function and wake benches run through the control logic, each in one record
-(see the document *Control logic (cs_ctrl)*). A function run holds 20 conversions at 2 MS/s
-after the wake and 13 at 200 kS/s: two on the fast bias, one during the change of bias, eight
-warm-up conversions and two judged ones on the slow bias. A wake run holds the wake from zero
-charge and 22 conversions, the last two being the running reference. Timed with
-`/usr/bin/time` on one thread at tt, the new and the old deck side by side on an otherwise
-idle machine, a function run took 261.5 CPU-seconds against 251.6, and 455.8 against 444.1
-in a second pair while the machine ran slower, which is 3 to 4 % more. A wake run took 137.3
-against 184.1, which is 25 % less. Applied to the times of run L, the function runs with
-those of the S5 fault should cost about 1.3 CPU-minutes more and the wake runs about 3 less.
-No whole CI run has been made with them.
+Run P took 259.7 user and 1.6 system CPU-minutes (every ngspice run, the extraction, the flow, the
+faults and the tests included) and 74.6 minutes of wall time on eight cores. That is over the
+budget of 200 CPU-minutes, and the item is open in `signoff/pending`. Run O, the same benches
+with eight simulations at once, took 320.0 user and 1.5 system CPU-minutes and 52.4 minutes
+(see the note *CI over its CPU budget*, section *Eight simulations at once*).
 
 ## Running it
 
@@ -215,7 +229,7 @@ missing or garbled, or when a figure differs from the one in the run's log.
 | offset.png | offset | Histograms of the mismatch samples, both ranges and both speeds |
 | wake.png | wake | Output after power-down ends against the running reference, with the 0.1 % FS band and the 16-period mark |
 
-The plots now in `doc/plots/` were drawn from run N, the closing `.ci/run` on commit f17d89c,
+The plots now in `doc/plots/` were drawn from run P, the closing `.ci/run` on commit e75fb02,
 so the offset histograms hold the 30 samples of the sign-off run.
 
 Run each block's shortest bench at the crossings outside the sign-off corners (not part of
