@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import FULL_SCALE_V, conversions  # noqa: E402
-from ota_loop import TEMPLATE, loop_gain, margin, op_check, op_values, probe_cell, setup_lines  # noqa: E402
+from ota_loop import TEMPLATE, loop_gain, margin, op_check, op_values, probe_cell, sections, setup_lines  # noqa: E402
 from subckt import NetlistError  # noqa: E402
 from waveform import WaveError, read_table  # noqa: E402
 
@@ -184,7 +184,7 @@ def amplifier(folder, header, netlist, feedback, vdd):
     if slew_log.count("@op xp") != 2:
         raise BenchError("model_slew printed no operating point for both speeds")
 
-    parts = dict(zip(*[iter(re.split(r"(?m)^@case (\S+)\s*$", log)[1:])] * 2))
+    parts = sections(log)
     found = {}
     for fast in (1, 0):
         for x8 in (1, 0):
