@@ -20,7 +20,7 @@ function: channel output against Cs/Cf times the input, through the control logi
 
 * shunt input, one level per conversion, changed in mid-p2
 * Conversion k after pd falls samples level k-1 at 2 MS/s. At 200 kS/s the two conversions
-* on the fast bias sample l20 and l21, the next ten l22 and the last l23.
+* on the fast bias sample l20 and l21, the next eight l22 and the last l23.
 vvsig vsig 0 pwl(0 {l0} {twake+1*t+t/4-0.5n} {l0} {twake+1*t+t/4+0.5n} {l1} {twake+2*t+t/4-0.5n} {l1} {twake+2*t+t/4+0.5n} {l2}
 + {twake+3*t+t/4-0.5n} {l2} {twake+3*t+t/4+0.5n} {l3} {twake+4*t+t/4-0.5n} {l3} {twake+4*t+t/4+0.5n} {l4} {twake+5*t+t/4-0.5n} {l4} {twake+5*t+t/4+0.5n} {l5}
 + {twake+6*t+t/4-0.5n} {l5} {twake+6*t+t/4+0.5n} {l6} {twake+7*t+t/4-0.5n} {l6} {twake+7*t+t/4+0.5n} {l7} {twake+8*t+t/4-0.5n} {l7} {twake+8*t+t/4+0.5n} {l8}
@@ -30,7 +30,7 @@ vvsig vsig 0 pwl(0 {l0} {twake+1*t+t/4-0.5n} {l0} {twake+1*t+t/4+0.5n} {l1} {twa
 + {twake+18*t+t/4-0.5n} {l17} {twake+18*t+t/4+0.5n} {l18} {twake+19*t+t/4-0.5n} {l18} {twake+19*t+t/4+0.5n} {l19}
 + {twake+20*t+t/4-0.5n} {l19} {twake+20*t+t/4+0.5n} {l20}
 + {tslow+tslowper*3/4-0.5n} {l20} {tslow+tslowper*3/4+0.5n} {l21} {tslow+tslowper*7/4-0.5n} {l21} {tslow+tslowper*7/4+0.5n} {l22}
-+ {tslow+tslowper*47/4-0.5n} {l22} {tslow+tslowper*47/4+0.5n} {l23})
++ {tslow+tslowper*39/4-0.5n} {l22} {tslow+tslowper*39/4+0.5n} {l23})
 vvcm vcm 0 pwl(0 0 200n {vicm})
 xshunt inp inn vsig vcm shunt
 
@@ -75,13 +75,13 @@ save v(clk) v(vsig) v(smp) v(outp) v(outn) v(range_tag) v(xdut.pd) v(xdut.speed_
 set xtrtol=7
 
 * run 2 MS/s from the wake: 6 warm-up conversions, then x8 and x2 blocks of four
-* run 200 kS/s: two conversions on the fast bias, one during the change of bias, eight
+* run 200 kS/s: two conversions on the fast bias, one during the change of bias, six
 * warm-up conversions on the slow bias, then x8 at two levels
 * In the p2 in which the bias falls, the CMFB is still at its 2 MS/s level and the output
 * common mode falls far below vcmo. It comes back by about half its distance each period, and
-* the ninth conversion on the slow bias is within 8 uV of the level that the output holds
-* after it (tt, ss_hot and ss_cold, vicm 1.5 V).
-tran 1n 76.8u 0 10n uic
+* the seventh conversion on the slow bias is within 4, 30 and 24 uV of the level that the
+* output holds after it (tt, ss_hot and ss_cold, vicm 1.5 V), against the row's 10 mV.
+tran 1n 66.8u 0 10n uic
 rusage time
 wrdata function.dat v(clk) v(vsig) v(smp) v(outp) v(outn) v(range_tag) v(xdut.pd) v(xdut.speed_fast) v(xdut.xchannel.xcap.r8)
 .endc

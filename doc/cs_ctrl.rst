@@ -168,7 +168,7 @@ input. ``tag_mismatches`` counts the judged reads where the two differ (row
 ``function_range_tag``, at most 0). Every input of the bench is large enough that an output
 within the function limit lies nearer to its own gain. The judged reads are the 2 MS/s ones
 after six warm-up conversions, the two 200 kS/s ones on the fast bias and the 200 kS/s ones on
-the slow bias after eight warm-up conversions. The conversion during which the bias changes
+the slow bias after six warm-up conversions. The conversion during which the bias changes
 is not judged.
 
 The wake measurement gives ``valid_delay_periods``, the number of clk periods from the fall of

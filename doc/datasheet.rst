@@ -633,7 +633,7 @@ With this order, valid is never high while clk runs at 2 MHz with the slow bias.
 given in the document *Control logic (cs_ctrl)*, section *Clock and speed order*, and
 is checked there in both directions against the real-number model. The function testbench
 goes slow in this order at transistor level, through the logic: it lowers clk to 200 kHz,
-requests slow, and judges x8 only after eight conversions on the slow bias, because the CMFB
+requests slow, and judges x8 only after six conversions on the slow bias, because the CMFB
 takes that long to reach its slow-speed level (see the note *Slow conversions are off after
 the change of bias at 200 kHz*). Going
 fast has not been simulated at transistor level. The offset and power testbenches, which drive

@@ -174,10 +174,10 @@ def run_offset(args):
     fast, slow = by_speed(table, samples, args.vddd)
     print(f"# offset.dat: {len(fast)} conversions at 2 MS/s, {len(slow)} at 200 kS/s")
     figures = {}
-    for suffix, chosen, dropped, needed in (("", fast, args.warmup, 2), ("_slow", slow, args.slow_warmup, 1)):
+    for suffix, chosen, dropped in (("", fast, args.warmup), ("_slow", slow, args.slow_warmup)):
         for range_name, x8 in (("x8", True), ("x2", False)):
             judged = [sample for sample in chosen[dropped:] if sample.x8 == x8]
-            require(judged, needed, f"offset{suffix} {range_name}")
+            require(judged, 1, f"offset{suffix} {range_name}")
             figures[f"offset_{range_name}{suffix}_mv"] = offset_mv(judged)
     return figures
 

@@ -52,9 +52,11 @@ Each value is the read less the level that the output holds from the 13th conver
 
 Fix
 ---
-The bench drops eight conversions on the slow bias before it judges x8 at two levels, so the
-first judged one is within 8 uV of its settled level at the three corners. The record now
-holds thirteen 200 kHz periods instead of three and a half, but it needs no second power-up
-and no 2 MHz conditioning (see the note *Second transient of a deck runs without the control
-logic*). For a user, valid covers the same settling, since it rises 16 periods after a
+The bench drops six conversions on the slow bias before it judges x8 at two levels, so the
+first judged one is within 4, 30 and 24 uV of its settled level at tt, ss_hot and ss_cold,
+against the row's 0.5 % FS (10 mV). The record now holds eleven 200 kHz periods instead of
+three and a half, but it needs no second power-up and no 2 MHz conditioning (see the note
+*Second transient of a deck runs without the control logic*). It dropped eight at first,
+which put the first judged one within 8 uV; two of those periods went to keep CI inside its
+CPU budget (see the note *CI over its CPU budget*). For a user, valid covers the same settling, since it rises 16 periods after a
 change of speed.

@@ -430,13 +430,14 @@ def test_post_wake_fails_without_valid_or_a_running_reference(tmp_path, capsys):
 
 
 def speed_record(fast_offset, conditioning_offset, slow_offsets):
-    """Zero-input record: ten 2 MS/s conversions, six with the slow bias, then 200 kS/s ones."""
+    """Zero-input record as the offset bench makes it: nine 2 MS/s conversions, the last one x2,
+    four with the slow bias, then 200 kS/s ones."""
 
     def held(offset):
         return lambda vin, x8: ideal(vin + offset(x8), x8)
 
-    fast = synthetic([0.0] * 10, [True] * 8 + [False] * 2, held(lambda x8: fast_offset))
-    conditioning = synthetic([0.0] * 6, [True] * 6, held(lambda x8: conditioning_offset))
+    fast = synthetic([0.0] * 9, [True] * 8 + [False], held(lambda x8: fast_offset))
+    conditioning = synthetic([0.0] * 4, [True] * 4, held(lambda x8: conditioning_offset))
     slow_ranges = [True] * 6 + [False] * 2
     slow = synthetic([0.0] * 8, slow_ranges, held(lambda x8: slow_offsets[x8]), period=10 * PERIOD)
     parts = [(fast, VDDD), (conditioning, 0.0), (slow, 0.0)]
@@ -458,7 +459,7 @@ def test_post_offset_splits_the_record_by_speed(tmp_path, capsys):
     write_table(tmp_path / "offset.dat", speed_record(1e-3, 50e-3, {True: -2e-3, False: 3e-3}))
     assert post.main(["offset", "--dir", str(tmp_path), "--vddd", "1.2", "--warmup", "6", "--slow-warmup", "4"]) == 0
     printed = capsys.readouterr().out
-    assert "# offset.dat: 10 conversions at 2 MS/s, 8 at 200 kS/s" in printed
+    assert "# offset.dat: 9 conversions at 2 MS/s, 8 at 200 kS/s" in printed
     assert "offset_x8_mv = 1\n" in printed
     assert "offset_x2_mv = 1\n" in printed
     assert "offset_x8_slow_mv = -2\n" in printed
@@ -467,6 +468,6 @@ def test_post_offset_splits_the_record_by_speed(tmp_path, capsys):
 
 def test_post_offset_fails_without_slow_conversions(tmp_path):
     table = speed_record(1e-3, 50e-3, {True: -2e-3, False: 3e-3})
-    cut = table["time"] < 16 * PERIOD
+    cut = table["time"] < 13 * PERIOD
     write_table(tmp_path / "offset.dat", {name: values[cut] for name, values in table.items()})
     assert post.main(["offset", "--dir", str(tmp_path), "--vddd", "1.2"]) == 1
