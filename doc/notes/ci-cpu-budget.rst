@@ -58,3 +58,26 @@ fault (50 min), the model bench with its fault (30 CPU-min), thd (20 min) and wa
 The next levers are the offset bench's ten 2 MS/s conversions, of which the first six are
 warm-up, and the function bench's eight warm-up conversions on the slow bias, of which the
 first judged one is within 30 uV of its settled level after six.
+
+The host's speed
+----------------
+One deck, the first 3 us of offset sample 1 of run P, run as one ngspice on an otherwise idle
+machine, took 36.8 CPU-seconds at 03:30 UTC on 2026-12-23 and 52.8 to 59.2 CPU-seconds from
+04:00 on, with nothing else running. At the fast time, four copies at once took 37.4 to 38.5 s
+each and eight took 40.9 to 42.9 s. The CPU time of the same work on this virtual machine
+therefore changes by about 60 % with its host's load, which the machine cannot see (its steal
+counter hardly moved), while four simulations at once cost about 2 % more than one and eight
+about 15 %. Part of the difference between runs O and P is the host, not the number of runs
+at once. The closing CI is now started once that deck takes under 42 s, and the deck is run
+again after it; both readings stand beside the run's CPU time.
+
+Two more cuts, with every judged sample kept:
+
+* offset takes nine 2 MS/s conversions, the last one x2 (was ten, two x2). Over the 30 samples
+  the fast x2 figure moved by at most 3.1 uV (run P's two x2 conversions agreed within
+  6.2 uV) and the other three figures by at most 2.0 uV. With two conditioning periods in place
+  of four the slow figures moved by up to 120 uV, and with three by 23 uV on the first sample,
+  so four stay. Side by side, sample 1 took 138 CPU-seconds against 153 for run P's deck.
+* function drops six conversions on the slow bias (was eight), 10 us less of 200 kHz record.
+  At tt both runs gave the error of run P within 3e-6 % FS, and the first judged conversion
+  moved 5.9 and 6.1 uV from the last warm-up one.

@@ -167,10 +167,10 @@ CPU time. The model bench and ota_loop print the CPU time of their simulations.
 
 | Bench | What one run simulates | Runs in CI | Time of all runs |
 |---|---|---|---|
-| function | with the logic, one record: the wake, 20 conversions at 2 MS/s, and 13 at 200 kS/s with eight warm-up conversions on the slow bias | 8, and 2 for the S5 fault | 37 min, and 13 min |
+| function | with the logic, one record: the wake, 20 conversions at 2 MS/s, and 11 at 200 kS/s with six warm-up conversions on the slow bias | 8, and 2 for the S5 fault | 37 min, and 13 min |
 | settle | four records of 8 conversions, two with a tenfold amplify phase | 4 | 9 min |
 | thd | 72 conversions at 2 MS/s | 2 | 20 min |
-| offset | 10 conversions at 2 MS/s, 4 conditioning periods and 2 conversions at 200 kS/s, one record | 30 | 74 min |
+| offset | 9 conversions at 2 MS/s, 4 conditioning periods and 2 conversions at 200 kS/s, one record | 30 | 74 min |
 | wake | with the logic, one record: a wake from zero charge and 22 conversions | 4 | 16 min |
 | power | 10 periods at 2 MS/s, then 10 conditioning and 3 at 200 kS/s | 1 | 5.2 min |
 | model | cap_array at 1 MHz, 4 loop cases with .ac, 2 charge steps, the noise deck, 26 conversions of the channel at 2 MS/s, then 2 model runs in Icarus | 4, and 1 for the boost fault | 25.0 CPU-min, and 5.2 CPU-min for the boost fault |
