@@ -9,7 +9,7 @@ offset: input-referred offset of one mismatch sample, zero input
 * one x8 conversion and one x2. The slow conversions agree within about a microvolt from the
 * first one, so one of each range is enough and none is dropped as warm-up. With two periods
 * on the slow bias in place of four, the slow figures of the 30 samples moved by up to 120 uV;
-* with three, those of the first sample moved by 22 uV.
+* with three, those of the first sample moved by 23 uV.
 .param tfast=500n tslow=6.5u tslowper=5u
 
 * supplies and references
