@@ -39,10 +39,7 @@ xden en en_d driver
 xdut inp inn outp outn vcmi vcmo clk rst_n en range_req fast_req smp valid range_tag vdd vddd 0 caesura
 xadc outp outn smp 0 sampler
 
-* Gear at reltol 5e-4 with the KLU solver: against reltol 1e-4 with Sparse, the figures of an
-* offset sample moved by under 0.4 uV and the run took 40 % less time (note *Transient
-* tolerance and CI time*).
-.options klu method=gear reltol=5e-4 vntol=1e-5 abstol=1e-11 itl4=200
+.options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
 set wr_singlescale
 set wr_vecnames

@@ -81,3 +81,10 @@ Two more cuts, with every judged sample kept:
 * function drops six conversions on the slow bias (was eight), 10 us less of 200 kHz record.
   At tt both runs gave the error of run P within 3e-6 % FS, and the first judged conversion
   moved 5.9 and 6.1 uV from the last warm-up one.
+
+Run Q of the README, the ``.ci/run`` on commit ea7e83c with both cuts, in a fresh clone with
+an empty HOME, was green and took 201.8 user and 1.0 system CPU-minutes and 56.1 minutes of
+wall time. The probe deck took 41.0 CPU-seconds before it and 39.0 after it. Its figures equal
+run P's in every row but two, which moved by 3e-6 % FS (function, tt, vicm 1.5 V) and 0.09 uV
+(offset sigma, x2, 200 kS/s). It was still 2.8 CPU-minutes over the budget; the note
+*Transient tolerance and CI time* gives the next step.

@@ -22,3 +22,7 @@ with the same 50 pF, after the 100 ohm version stopped in the power-up ramp at f
 the 10 ohm one did not. Separate causes of the same message are described in the notes on
 the slow-speed start and on the clock generator's delay resistors. About one run in ten
 still stops this way, and those rows are listed as open.
+
+Once those causes were mended, the offset deck moved to ``reltol=5e-4`` with the KLU solver,
+to keep CI inside its CPU budget, and the other channel transients stayed at ``reltol=1e-4``
+(see the note *Transient tolerance and CI time*).

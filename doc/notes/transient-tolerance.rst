@@ -1,0 +1,87 @@
+Transient tolerance and CI time
+===============================
+
+What failed
+-----------
+Run Q of the README, the ``.ci/run`` on commit ea7e83c in a fresh clone with an empty HOME,
+was green but took 201.8 user and 1.0 system CPU-minutes, over the budget of 200, even with
+the offset and function records of the note *CI over its CPU budget* shortened.
+
+Cause
+-----
+``rusage all`` on the first 3 us of an offset sample (Sparse, reltol 1e-4) gave 36.9 s of
+analysis, of which 30.2 s were spent loading the matrix, that is evaluating the PSP devices,
+4.1 s factoring and 1.2 s solving. The run took 21668 Newton iterations for 4911 accepted
+and 1587 rejected time points. The cost is the number of device evaluations, and reltol sets
+both the Newton convergence test and the truncation-error test that choose that number.
+``reltol=1e-4`` dates from the time when the channel transients stopped at switching edges
+(see the note *Transient stops at the switching edges*). The causes of those stops were found
+and mended one by one later: the shunt resistors, the reference fixtures, the ramp
+breakpoints, the slow-speed start and the clock generator's delay resistors.
+
+Fix
+---
+The offset deck, which runs 30 times in CI, uses Gear at ``reltol=5e-4`` with the KLU solver.
+vntol, abstol, itl4 and its maximum step stay. The other channel transients (function,
+model_channel, power, settle, thd and wake) keep Sparse at ``reltol=1e-4``, and so do the
+bias, clock and switch stress decks.
+
+Offset sample 1 at tt, the whole deck, four runs side by side on the same machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver and reltol
+     - CPU s
+     - Time points
+     - x8 fast (mV)
+     - x2 fast (mV)
+     - x8 slow (mV)
+     - x2 slow (mV)
+   * - Sparse, 1e-4
+     - 102.7
+     - 12594
+     - -0.425314
+     - -0.510389
+     - -0.456935
+     - -0.552366
+   * - Sparse, 2e-4
+     - 86.0
+     - 10294
+     - -0.425333
+     - -0.510388
+     - -0.457023
+     - -0.552426
+   * - Sparse, 5e-4
+     - 65.3
+     - 7945
+     - -0.425532
+     - -0.510547
+     - -0.457271
+     - -0.552738
+   * - KLU, 5e-4
+     - 62.2
+     - 7945
+     - -0.425531
+     - -0.510545
+     - -0.457231
+     - -0.552765
+
+At 5e-4 with KLU the four figures moved by 0.16 to 0.40 uV, against a sigma of 0.63 to 0.92 mV
+over the samples and the row's 1.5 mV, and the run took 39 % less CPU time.
+
+The first try, run R of the README (commit 04e683e), put every channel transient at 5e-4 with
+KLU. It was stopped after its first function runs: their worst errors were 0.0369 and
+0.0367 % FS at tt and 0.0251 and 0.0204 % FS at ss_hot (vicm 0.5 and 1.5 V), against 0.0191,
+0.0203, 0.0157 and 0.0158 % FS in run Q. Against the same conversions of run P, which gave
+run Q's figures at tt, single outputs moved by up to 0.37 mV at tt, vicm 0.5 V (x2, +0.89972 V
+to +0.89935 V), 0.019 % FS. The function row allows
+0.5 % FS, but the model's agreement row allows only 0.02 % FS, and a bench's own error must
+stay well below what its row judges. The zero input of the offset bench keeps its outputs
+near zero, where the same tolerance costs under a microvolt, so only that deck keeps 5e-4.
+
+KLU alone, at ``reltol=1e-4``, was tried on the function bench at tt beside the thd bench
+(commit 04e683e with the tolerance put back): the errors were 0.0190966 and 0.0205933 % FS
+against run Q's 0.0190965 and 0.0202956, and single outputs moved by up to 50 uV. That is the
+numerical noise of 1e-4 itself, and the time saved was not seen beside the host's swings, so
+those decks keep Sparse and the figures that run Q signed off.
