@@ -40,11 +40,7 @@ xdspeed speed_fast speed_d driver
 xdut inp inn outp outn vcmi vcmo clk pd range_x8 speed_fast smp vdd vddd 0 channel
 xadc outp outn smp 0 sampler
 
-* Gear at reltol 5e-4 with the KLU solver: against reltol 1e-4 with Sparse, the figures of an
-* offset sample moved by under 0.4 uV and the run took 39 % less CPU time. The input is zero,
-* so nothing moves far; the benches with large outputs keep 1e-4 (note *Transient tolerance
-* and CI time*).
-.options klu method=gear reltol=5e-4 vntol=1e-5 abstol=1e-11 itl4=200
+.options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
 set wr_singlescale
 set wr_vecnames

@@ -86,5 +86,7 @@ Run Q of the README, the ``.ci/run`` on commit ea7e83c with both cuts, in a fres
 an empty HOME, was green and took 201.8 user and 1.0 system CPU-minutes and 56.1 minutes of
 wall time. The probe deck took 41.0 CPU-seconds before it and 39.0 after it. Its figures equal
 run P's in every row but two, which moved by 3e-6 % FS (function, tt, vicm 1.5 V) and 0.09 uV
-(offset sigma, x2, 200 kS/s). It was still 2.8 CPU-minutes over the budget; the note
-*Transient tolerance and CI time* gives the next step.
+(offset sigma, x2, 200 kS/s). It was still 2.8 CPU-minutes over the budget. A looser tolerance for the
+offset deck, tried next, stopped three of the 30 samples in run S and was taken back (note
+*Transient tolerance and CI time*), so run Q is the last green run of these benches and the
+item stays open.

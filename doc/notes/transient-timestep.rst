@@ -23,6 +23,7 @@ the 10 ohm one did not. Separate causes of the same message are described in the
 the slow-speed start and on the clock generator's delay resistors. About one run in ten
 still stops this way, and those rows are listed as open.
 
-Once those causes were mended, the offset deck moved to ``reltol=5e-4`` with the KLU solver,
-to keep CI inside its CPU budget, and the other channel transients stayed at ``reltol=1e-4``
-(see the note *Transient tolerance and CI time*).
+Once those causes were mended, the offset deck was tried at ``reltol=5e-4`` with the KLU
+solver, to keep CI inside its CPU budget, and three of its 30 samples stopped this way at the
+bias generator's PNP, so every channel transient stays at ``reltol=1e-4`` (see the note
+*Transient tolerance and CI time*).

@@ -15,16 +15,14 @@ analysis, of which 30.2 s were spent loading the matrix, that is evaluating the 
 and 1587 rejected time points. The cost is the number of device evaluations, and reltol sets
 both the Newton convergence test and the truncation-error test that choose that number.
 ``reltol=1e-4`` dates from the time when the channel transients stopped at switching edges
-(see the note *Transient stops at the switching edges*). The causes of those stops were found
-and mended one by one later: the shunt resistors, the reference fixtures, the ramp
-breakpoints, the slow-speed start and the clock generator's delay resistors.
+(see the note *Transient stops at the switching edges*). Several causes of those stops were found
+and mended later: the shunt resistors, the reference fixtures, the ramp breakpoints, the
+slow-speed start and the clock generator's delay resistors.
 
-Fix
----
-The offset deck, which runs 30 times in CI, uses Gear at ``reltol=5e-4`` with the KLU solver.
-vntol, abstol, itl4 and its maximum step stay. The other channel transients (function,
-model_channel, power, settle, thd and wake) keep Sparse at ``reltol=1e-4``, and so do the
-bias, clock and switch stress decks.
+What was tried
+--------------
+The channel transients were run at a looser ``reltol`` with the KLU solver, the offset deck
+first, because it runs 30 times in CI. vntol, abstol, itl4 and the maximum steps stayed.
 
 Offset sample 1 at tt, the whole deck, four runs side by side on the same machine:
 
@@ -78,10 +76,25 @@ run Q's figures at tt, single outputs moved by up to 0.37 mV at tt, vicm 0.5 V (
 to +0.89935 V), 0.019 % FS. The function row allows
 0.5 % FS, but the model's agreement row allows only 0.02 % FS, and a bench's own error must
 stay well below what its row judges. The zero input of the offset bench keeps its outputs
-near zero, where the same tolerance costs under a microvolt, so only that deck keeps 5e-4.
+near zero, where the same tolerance cost under a microvolt, so only that deck kept 5e-4.
 
 KLU alone, at ``reltol=1e-4``, was tried on the function bench at tt beside the thd bench
 (commit 04e683e with the tolerance put back): the errors were 0.0190966 and 0.0205933 % FS
 against run Q's 0.0190965 and 0.0202956, and single outputs moved by up to 50 uV. That is the
 numerical noise of 1e-4 itself, and the time saved was not seen beside the host's swings, so
-those decks keep Sparse and the figures that run Q signed off.
+those decks kept Sparse and the figures that run Q signed off.
+
+Run S (commit 97b1487), the ``.ci/run`` with the offset deck alone at 5e-4 with KLU, stopped in
+three of the 30 offset samples (20, 26 and 27) with "Timestep too small" at the bias
+generator's PNP xq1, at 0.26, 4.3 and 6.3 us, so its offset rows could not be judged. Sample 1,
+the only one tried before, had completed. This is the kind of stop that the note *Transient stops
+at the switching edges* describes for looser settings. Which of the two changes, the tolerance
+or the solver, lets the PNP stop was not found.
+
+Outcome
+-------
+The offset deck is back at Sparse with ``reltol=1e-4``, so every bench is again as in run Q,
+which is green and 2.8 CPU-minutes over the budget. The item stays open in
+``signoff/pending``. The next step is to run all 30 offset samples at ``reltol=2e-4`` with
+Sparse, which took 16 % less time on sample 1 with its figures within 0.09 uV, before any
+CI run, and to treat the solver as a separate change.

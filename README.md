@@ -140,8 +140,13 @@ The runs:
 | N | a closing `.ci/run` in a fresh clone with an empty HOME, after the bias start-up and the boot switch were mended, on a machine shared with other simulations | f17d89c |
 | O | a `.ci/run` in a fresh clone with the model bench, the logic in the function and wake benches and the boost fault; the model bench stopped at ss_hot (see the note *Slew step with the loop fixtures*) | f6f0566 |
 | P | the closing `.ci/run` in a fresh clone with an empty HOME: `signoff run` of both configurations and the tests | e75fb02 |
+| Q | a `.ci/run` in a fresh clone with an empty HOME, after the offset and function records were shortened (see the note *CI over its CPU budget*, section *The host's speed*); green, 2.8 CPU-minutes over the budget | ea7e83c |
+| R | a `.ci/run` with every channel transient at reltol 5e-4, stopped after its first function runs (see the note *Transient tolerance and CI time*) | 04e683e |
+| S | a `.ci/run` with the offset deck alone at reltol 5e-4 with KLU; three of the 30 offset samples stopped with "Timestep too small", and the deck was taken back to run Q's (same note) | 97b1487 |
 
-Every figure in the tables comes from run P. Run O gave the same figure for every row that it
+Every figure in the tables comes from run P. Run Q, the last green `.ci/run`, whose benches
+are those of this tree, gave the same figures to the digits printed here (it moved two rows, by
+3e-6 % FS and 0.09 uV). Run O gave the same figure for every row that it
 measured, and did not measure the model rows at ss_hot. Run N, before the function, wake and
 offset benches changed, gave the same figures as run P for every other row. Runs L and earlier
 were made before the boot switch was widened, which moved the THD, offset and power figures
@@ -161,7 +166,8 @@ integrates the channel, and the document *Real-number model* describes the model
 ## Simulation time
 
 One ngspice thread runs each simulation, and CI runs at most four at once. The times below
-come from run P. For the deck benches they are ngspice's analysis times, which its timer
+come from run P, whose function and offset records were longer than those described here:
+eight warm-up conversions on the slow bias, and ten conversions at 2 MS/s. For the deck benches they are ngspice's analysis times, which its timer
 counts as elapsed time while other runs share the machine, so they are upper bounds of the
 CPU time. The model bench and ota_loop print the CPU time of their simulations.
 
@@ -180,8 +186,12 @@ CPU time. The model bench and ota_loop print the CPU time of their simulations.
 | noise, clock, bias_start | operating points, .ac and .noise, short transients | 4 each | under 1 min each |
 
 Run P took 259.7 user and 1.6 system CPU-minutes (every ngspice run, the extraction, the flow, the
-faults and the tests included) and 74.6 minutes of wall time on eight cores. That is over the
-budget of 200 CPU-minutes, and the item is open in `signoff/pending`. Run O, the same benches
+faults and the tests included) and 74.6 minutes of wall time on eight cores. Run Q, with the
+shorter offset and function records described in the table above, took 201.8 user and 1.0
+system CPU-minutes and 56.1 minutes. That is still over the budget of 200 CPU-minutes, and the
+item is open in `signoff/pending`. The same deck alone takes 36.8 to 70 CPU-seconds on this
+machine with its host's load (see the note *CI over its CPU budget*, section *The host's
+speed*). Run O, the same benches
 with eight simulations at once, took 320.0 user and 1.5 system CPU-minutes and 52.4 minutes
 (see the note *CI over its CPU budget*, section *Eight simulations at once*).
 
