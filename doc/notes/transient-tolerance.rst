@@ -89,7 +89,10 @@ three of the 30 offset samples (20, 26 and 27) with "Timestep too small" at the 
 generator's PNP xq1, at 0.26, 4.3 and 6.3 us, so its offset rows could not be judged. Sample 1,
 the only one tried before, had completed. This is the kind of stop that the note *Transient stops
 at the switching edges* describes for looser settings. Which of the two changes, the tolerance
-or the solver, lets the PNP stop was not found.
+or the solver, lets the PNP stop was not found. Every other row and all five faults passed,
+and the ota configuration signed off. Run S took 200.6 user and 1.1 system CPU-minutes and
+55.6 minutes of wall time, with the probe deck of the note *CI over its CPU budget* at 46.4
+CPU-seconds before it and 38.4 after it, against 41.0 and 39.0 for run Q.
 
 Outcome
 -------
