@@ -40,7 +40,9 @@ xdspeed speed_fast speed_d driver
 xdut inp inn outp outn vcmi vcmo clk pd range_x8 speed_fast smp vdd vddd 0 channel
 xadc outp outn smp 0 sampler
 
-.options method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=200
+* reltol 2e-4: the 30 samples' offsets moved by at most 0.21 uV from reltol 1e-4 and every
+* sample completed; at 5e-4 three samples stopped at the bias PNP
+.options method=gear reltol=2e-4 vntol=1e-5 abstol=1e-11 itl4=200
 .control
 set wr_singlescale
 set wr_vecnames
