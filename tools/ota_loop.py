@@ -47,6 +47,12 @@ LIMITS = {"xp": 5e-3, "xn": 5e-3, "cm": 10e-3, "diff": 10e-3}
 # that stopped.
 PIVOTS = [(1e-3, 1e-13), (1e-2, 1e-13), (1e-3, 1e-18)]
 
+# The saturation-margin cases, with the outputs held 0.5 V off their common mode, try the
+# larger pivot first. With ngspice's defaults first, all four failed at ff_cold, through every
+# stepping and a transient .op that costs about 28 CPU-seconds each, before the larger pivot
+# found them; taken first, it finds every case at every corner with the same printed levels.
+MARGIN_PIVOTS = [(1e-2, 1e-13), (1e-3, 1e-13), (1e-3, 1e-18)]
+
 FAILURES = re.compile(r"simulation\(s\) aborted|Transient op|Timestep too small|"
                       r"^\s*Error|no such vector|can't find|not found", re.I | re.M)
 
@@ -141,13 +147,13 @@ def op_guard(swing):
                          f"abs(v(outp) - v(outn) - ({2 * swing:g})) lt {LIMITS['diff']:g}"])
 
 
-def setup_lines(tag, settings):
+def setup_lines(tag, settings, pivots=PIVOTS):
     """Control lines that set up one case and print its operating point."""
     values = {"fast": 1, "x8": 1, "ph2": 1, "swing": 0} | settings
     lines = [f"echo @case {tag}"]
     lines.extend(f"alterparam {key} = {value}" for key, value in values.items())
     lines.extend(["reset", "let opok = 0"])
-    for attempt, (relative, absolute) in enumerate(PIVOTS, 1):
+    for attempt, (relative, absolute) in enumerate(pivots, 1):
         guard = [] if attempt == 1 else ["if opok = 0"]
         lines.extend(guard + [f"echo @attempt {attempt} pivrel {relative:g} pivtol {absolute:g}",
                               f"option pivrel={relative:g} pivtol={absolute:g}", "op",
@@ -194,7 +200,7 @@ def control_block(folder, stack, loops, unused=()):
 
     # read each stacked device's margin over its saturation voltage
     for tag, _, settings in () if loops else swings():
-        lines.extend(setup_lines(tag, settings))
+        lines.extend(setup_lines(tag, settings, MARGIN_PIVOTS))
         for group, devices in stack.items():
             for device in devices:
                 kind = "nsg13_hv_pmos" if device.pmos else "nsg13_hv_nmos"

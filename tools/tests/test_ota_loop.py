@@ -143,6 +143,11 @@ def test_op_attempt_counts_only_when_its_levels_pass():
     margins = control_block("runs", {}, False)
     assert f"let opok = {op_guard(0.5)}" in margins and f"let opok = {op_guard(-0.5)}" in margins
 
+    print("the margin cases try the larger pivot first, the loop cases ngspice's defaults")
+    first = [line for line in margins.splitlines() if line.startswith("echo @attempt 1 ")]
+    assert first and all(line == "echo @attempt 1 pivrel 0.01 pivtol 1e-13" for line in first)
+    assert "echo @attempt 1 pivrel 0.001 pivtol 1e-13" in control
+
 
 @pytest.mark.parametrize("text, message", [
     (CORE.replace("XN1 xn vcmfb", "XN1 xn vbref").replace("XN2 xp vcmfb", "XN2 xp vbref"), "no net vcmfb"),
