@@ -90,3 +90,34 @@ run P's in every row but two, which moved by 3e-6 % FS (function, tt, vicm 1.5 V
 offset deck, tried next, stopped three of the 30 samples in run S and was taken back (note
 *Transient tolerance and CI time*), so run Q is the last green run of these benches and the
 item stays open.
+
+Saturation-margin pivots
+------------------------
+The ota_loop bench, run alone at the four corners with ``signoff sim signoff/caesura.toml
+ota_loop -j 4`` on commit 31fb9c5, took 365.7 user CPU-seconds and 191 s of wall time, and the
+ota configuration's copy of it 362.4. Of the ff_cold run, 121 s went to the saturation-margin
+deck, against 4 s at the other corners: with ngspice's default pivots its four cases failed
+dynamic gmin stepping, true gmin stepping, source stepping and finally the transient .op
+("timestep too small"), about 28 CPU-seconds and 39 000 iterations each, before the second
+pivot setting (pivrel 0.01) found them. Taken first in the margin cases only, pivrel 0.01 finds
+all four at every corner at the first attempt, and every level that the deck prints is the same
+as before at all four corners. The loop cases keep ngspice's defaults first, because there the
+pivots that serve differ from case to case. The same bench then took 253.6 CPU-seconds and 83 s
+of wall time (commit 28b784d). The bench runs in both configurations and for the boost fault,
+so the cut is worth about 5 CPU-minutes of a ``.ci/run``.
+
+The ``ac`` runs of the loop cases repeat the .op each time, by gmin stepping, and take about
+0.66 CPU-seconds each against a few hundredths with a ``.nodeset`` of the case's own levels
+(14 iterations instead of 788, tried by hand on the tt deck). Writing each case's levels in a
+first pass and setting them as nodesets in the second would save about 30 CPU-seconds a run of
+the bench; it is not built yet.
+
+A settle record with both ranges
+--------------------------------
+The settle bench powers up four times (x8 and x2, each with a normal and a tenfold amplify
+phase). One record holding both ranges, with the tenfold conversion two conversions after the
+judged one and three x2 conversions after the range change, took 118 to 134 analysis seconds a
+corner against about 171 for the four records, but its figures moved to 0.00025 to 0.0082 % FS
+(x8) and 0.00073 to 0.0016 % FS (x2), against 0.0000087 to 0.0046 and 0.0000032 to 0.00014
+in run Q: the later conversion sees the channel still drifting after its power-up and, for x2,
+after the range change, which the four records with the same history do not. It was not kept.

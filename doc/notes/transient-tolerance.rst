@@ -94,10 +94,33 @@ and the ota configuration signed off. Run S took 200.6 user and 1.1 system CPU-m
 55.6 minutes of wall time, with the probe deck of the note *CI over its CPU budget* at 46.4
 CPU-seconds before it and 38.4 after it, against 41.0 and 39.0 for run Q.
 
+Reltol 2e-4 with Sparse
+-----------------------
+The offset deck alone was then run at ``reltol=2e-4`` with Sparse, all 30 samples at tt, with
+``signoff sim signoff/caesura.toml offset --corner tt -j 8 --out build/osim2`` on the tree of
+commit 2ca2658 with that one line changed. Every sample completed. Against the 30 samples of
+the same deck at ``reltol=1e-4`` (``--out build/osim``, an earlier run whose deck differed in that line alone), each sample's four
+offsets moved by at most 0.07 (x8), 0.16 (x2), 0.17 (x8, 200 kS/s) and 0.21 uV (x2, 200 kS/s),
+and the four sigmas by under 0.005 uV (0.7577, 0.9190, 0.6323 and 0.7784 mV in both). The
+analysis time of the 30 samples was 50.1 minutes against 89.3, but the two runs did not share
+the machine at the same hour, so only the side-by-side 16 % of sample 1 above is taken as the
+saving. The offset deck now runs at 2e-4 (commit 31fb9c5).
+
+The same setting was tried on two more benches, at tt, and not kept:
+
+* function: the errors were 0.022552 and 0.024072 % FS against 0.0190965 and 0.0202956
+  (vicm 0.5 and 1.5 V), and single outputs moved by up to 180 uV (x2 at -0.3 V). That is
+  too close to what the model's agreement row judges, so function keeps 1e-4.
+* wake: 110.7 against 138.3 analysis seconds side by side at tt, with the error moving from
+  1.77e-5 to 3.71e-5 % FS, but at ss_cold the run stopped at 3.26 us with "Timestep too
+  small" at the bias generator's PNP xq1, the device of run S's stops. Wake keeps 1e-4.
+
+The bias PNP therefore stops a run whenever the tolerance is loosened enough, at some corner
+or seed. That is a weakness of the bias core's numerical behaviour at its start-up that no
+bench at ``reltol=1e-4`` shows; it was not traced further in this work.
+
 Outcome
 -------
-The offset deck is back at Sparse with ``reltol=1e-4``, so every bench is again as in run Q,
-which is green and 2.8 CPU-minutes over the budget. The item stays open in
-``signoff/pending``. The next step is to run all 30 offset samples at ``reltol=2e-4`` with
-Sparse, which took 16 % less time on sample 1 with its figures within 0.09 uV, before any
-CI run, and to treat the solver as a separate change.
+Only the offset deck runs at ``reltol=2e-4``; every other transient keeps Sparse at 1e-4.
+Run T of the README is the ``.ci/run`` on that tree, with the second cut of the note *CI over
+its CPU budget* (section *Saturation-margin pivots*).
