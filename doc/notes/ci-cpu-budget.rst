@@ -116,8 +116,9 @@ A settle record with both ranges
 --------------------------------
 The settle bench powers up four times (x8 and x2, each with a normal and a tenfold amplify
 phase). One record holding both ranges, with the tenfold conversion two conversions after the
-judged one and three x2 conversions after the range change, took 118 to 134 analysis seconds a
-corner against about 171 for the four records, but its figures moved to 0.00025 to 0.0082 % FS
+judged one and three x2 conversions after the range change, run with ``signoff sim
+signoff/caesura.toml settle -j 4`` on commit 31fb9c5 with that deck, took 118 to 134 analysis
+seconds a corner against about 171 for the four records in run S, but its figures moved to 0.00025 to 0.0082 % FS
 (x8) and 0.00073 to 0.0016 % FS (x2), against 0.0000087 to 0.0046 and 0.0000032 to 0.00014
 in run Q: the later conversion sees the channel still drifting after its power-up and, for x2,
 after the range change, which the four records with the same history do not. It was not kept.
