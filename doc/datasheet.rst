@@ -214,9 +214,10 @@ Electrical characteristics
 
 The figures come from runs of the sign-off command on this design. Run P is the CI run
 on commit e75fb02, with the function and wake testbenches through the control logic, the
-offset testbench with one 200 kS/s conversion a range, and the model bench. Run Q, the last
-CI run, on commit ea7e83c, with the shorter offset and function records of this tree, gave the
-same figures to the digits printed here. Run N is the CI run
+offset testbench with one 200 kS/s conversion a range, and the model bench. Run Q, a CI run
+on commit ea7e83c, with the shorter offset and function records of this tree, gave the same
+figures to the digits printed here, and run T, the last CI run, on commit 28b784d, with the
+offset testbench at a relative tolerance of 2e-4, gave every figure within 0.01 % of run Q's. Run N is the CI run
 before those changes, on commit f17d89c, and gave the same figures as run P for every row whose
 testbench did not change. Run M the four-corner run of the transient testbenches in the document
 *Crossings* (section *Transient benches at the four corners*) on commit d603e98, whose

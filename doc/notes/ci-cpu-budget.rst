@@ -88,8 +88,7 @@ wall time. The probe deck took 41.0 CPU-seconds before it and 39.0 after it. Its
 run P's in every row but two, which moved by 3e-6 % FS (function, tt, vicm 1.5 V) and 0.09 uV
 (offset sigma, x2, 200 kS/s). It was still 2.8 CPU-minutes over the budget. A looser tolerance for the
 offset deck, tried next, stopped three of the 30 samples in run S and was taken back (note
-*Transient tolerance and CI time*), so run Q is the last green run of these benches and the
-item stays open.
+*Transient tolerance and CI time*); run T below is the run that met the budget.
 
 Saturation-margin pivots
 ------------------------
@@ -122,3 +121,14 @@ seconds a corner against about 171 for the four records in run S, but its figure
 (x8) and 0.00073 to 0.0016 % FS (x2), against 0.0000087 to 0.0046 and 0.0000032 to 0.00014
 in run Q: the later conversion sees the channel still drifting after its power-up and, for x2,
 after the range change, which the four records with the same history do not. It was not kept.
+
+Run T
+-----
+Run T of the README, the ``.ci/run`` on commit 28b784d with the offset deck at ``reltol=2e-4``
+(note *Transient tolerance and CI time*) and the saturation-margin pivots above, in a fresh
+clone with an empty HOME, was green: both configurations signed off, all six faults were caught
+and the 101 tests passed. It took 175.5 user and 0.9 system CPU-minutes and 48.2 minutes of
+wall time on eight cores at four simulations at once, with the probe deck at 41.8 CPU-seconds
+before it and 38.1 after it. Every row's figure is within 0.01 % of run Q's. The item is
+closed; on a slower hour of the host (the probe at up to 70 s), the same tree would cost more,
+and the nodesets of the ``ac`` runs described above are the next lever if it must.

@@ -143,10 +143,11 @@ The runs:
 | Q | a `.ci/run` in a fresh clone with an empty HOME, after the offset and function records were shortened (see the note *CI over its CPU budget*, section *The host's speed*); green, 2.8 CPU-minutes over the budget | ea7e83c |
 | R | a `.ci/run` with every channel transient at reltol 5e-4, stopped after its first function runs (see the note *Transient tolerance and CI time*) | 04e683e |
 | S | a `.ci/run` with the offset deck alone at reltol 5e-4 with KLU; three of the 30 offset samples stopped with "Timestep too small", and the deck was taken back to run Q's (same note) | 97b1487 |
+| T | the closing `.ci/run` in a fresh clone with an empty HOME, with the offset deck at reltol 2e-4 and the saturation-margin cases of ota_loop trying the larger pivot first (notes *Transient tolerance and CI time* and *CI over its CPU budget*); green and under the budget | 28b784d |
 
-Every figure in the tables comes from run P. Run Q, the last green `.ci/run`, whose benches
-are those of this tree, gave the same figures to the digits printed here (it moved two rows, by
-3e-6 % FS and 0.09 uV). Run O gave the same figure for every row that it
+Every figure in the tables comes from run P. Run T, the closing `.ci/run`, whose benches are
+those of this tree, gave every row within 0.01 % of run Q's figure, and run Q gave the same
+figures as run P to the digits printed here (it moved two rows, by 3e-6 % FS and 0.09 uV). Run O gave the same figure for every row that it
 measured, and did not measure the model rows at ss_hot. Run N, before the function, wake and
 offset benches changed, gave the same figures as run P for every other row. Runs L and earlier
 were made before the boot switch was widened, which moved the THD, offset and power figures
@@ -188,8 +189,10 @@ CPU time. The model bench and ota_loop print the CPU time of their simulations.
 Run P took 259.7 user and 1.6 system CPU-minutes (every ngspice run, the extraction, the flow, the
 faults and the tests included) and 74.6 minutes of wall time on eight cores. Run Q, with the
 shorter offset and function records described in the table above, took 201.8 user and 1.0
-system CPU-minutes and 56.1 minutes. That is still over the budget of 200 CPU-minutes, and the
-item is open in `signoff/pending`. The same deck alone takes 36.8 to 70 CPU-seconds on this
+system CPU-minutes and 56.1 minutes, still over the budget of 200 CPU-minutes. Run T, with the
+offset deck at reltol 2e-4 and the saturation-margin cases of ota_loop trying the larger pivot
+first, took 175.5 user and 0.9 system CPU-minutes and 48.2 minutes of wall time, under the
+budget. A fixed probe deck took 41.8 CPU-seconds before it and 38.1 after it. The same deck alone takes 36.8 to 70 CPU-seconds on this
 machine with its host's load (see the note *CI over its CPU budget*, section *The host's
 speed*). Run O, the same benches
 with eight simulations at once, took 320.0 user and 1.5 system CPU-minutes and 52.4 minutes
