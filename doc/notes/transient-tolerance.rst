@@ -106,17 +106,18 @@ analysis time of the 30 samples was 50.1 minutes against 89.3, but the two runs 
 the machine at the same hour, so only the side-by-side 16 % of sample 1 above is taken as the
 saving. The offset deck now runs at 2e-4 (commit 31fb9c5).
 
-The same setting was tried on two more benches, at tt, and not kept:
+The same setting was tried on two more benches, on the tree of commit 31fb9c5 with that one
+line changed, and not kept:
 
 * function: the errors were 0.022552 and 0.024072 % FS against 0.0190965 and 0.0202956
   (vicm 0.5 and 1.5 V), and single outputs moved by up to 180 uV (x2 at -0.3 V). That is
   too close to what the model's agreement row judges, so function keeps 1e-4.
 * wake: 110.7 against 138.3 analysis seconds side by side at tt, with the error moving from
-  1.77e-5 to 3.71e-5 % FS, but at ss_cold the run stopped at 3.26 us with "Timestep too
+  1.77e-5 to 3.71e-5 % FS, but in a run at the four corners the ss_cold run stopped at 3.26 us with "Timestep too
   small" at the bias generator's PNP xq1, the device of run S's stops. Wake keeps 1e-4.
 
-The bias PNP therefore stops a run whenever the tolerance is loosened enough, at some corner
-or seed. That is a weakness of the bias core's numerical behaviour at its start-up that no
+The bias PNP has now stopped a run at both looser settings tried (5e-4 in run S, 2e-4 here),
+at some corner or seed. That is a weakness of the bias core's numerical behaviour at its start-up that no
 bench at ``reltol=1e-4`` shows; it was not traced further in this work.
 
 Outcome
