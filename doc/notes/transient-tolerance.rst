@@ -109,7 +109,7 @@ saving. The offset deck now runs at 2e-4 (commit 31fb9c5).
 The same setting was tried on two more benches, on the tree of commit 31fb9c5 with that one
 line changed, and not kept:
 
-* function: the errors were 0.022552 and 0.024072 % FS against 0.0190965 and 0.0202956
+* function, at tt: the errors were 0.022552 and 0.024072 % FS against 0.0190965 and 0.0202956
   (vicm 0.5 and 1.5 V), and single outputs moved by up to 180 uV (x2 at -0.3 V). That is
   too close to what the model's agreement row judges, so function keeps 1e-4.
 * wake: 110.7 against 138.3 analysis seconds side by side at tt, with the error moving from
