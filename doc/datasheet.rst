@@ -469,6 +469,9 @@ simulations at the same corner (see `Real-number model`_).
      - P
      - layout + schematic + logic
 
+Only the boot switches are held to the PDK's ratings, and at 3.6 V the clock edges take devices
+of the range latch in cap_array, of clkgen and of lvlshift past them.
+
 The worst corners are ss_hot for settling in x8, DC gain, noise, saturation margin, the wake
 error and bias start-up, ss_cold for settling in x2, the differential phase margin and the bias
 spread, and ff_cold for the output error, the gain-boost and common-mode margins, the non-overlap
