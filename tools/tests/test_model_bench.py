@@ -11,6 +11,7 @@ TOOLS = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(TOOLS))
 
 from model_bench import (  # noqa: E402
+    GAIN,
     PERIOD,
     SNDR_COUNT,
     SNDR_CYCLES,
@@ -118,3 +119,49 @@ def test_fill_fails_on_a_missing_name():
     assert fill("a $cells b", cells="x") == "a x b"
     with pytest.raises(BenchError):
         fill("a $cells b", cells="x", levels="y")
+
+
+def run_with_record(monkeypatch, tmp_path, zero_shift):
+    """The bench's main on stand-in block results, with the zero-input conversions of the
+    compared channel record moved by zero_shift. Returns the staircase model's parameters."""
+    import model_bench
+
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_VDD", "3.3"),
+                        ("SIGNOFF_VDDD", "1.2"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    loops = {(fast, x8): {"a0": 2e7, "beta": 0.066 if x8 else 0.21, "crossover": 8e6, "offset": 1e-8}
+             for fast in (1, 0) for x8 in (1, 0)}
+    monkeypatch.setattr(model_bench, "capacitor_ratios", lambda *args: ({1: 8.0, 0: 2.0}, {1: 0.3e-12, 0: 1.2e-12}))
+    monkeypatch.setattr(model_bench, "amplifier", lambda *args: (loops, {1: 5e7, 0: 9e6}))
+    monkeypatch.setattr(model_bench, "noise", lambda *args: 9e-5)
+    monkeypatch.setattr(model_bench, "zero_input", lambda *args: {1: 1.3e-4, 0: 0.7e-4}, raising=False)
+
+    def channel(folder, cells, levels, vddd):
+        record = {}
+        for index, (level, x8) in enumerate(levels):
+            record[index] = GAIN[x8] * level + (1.2e-4 if x8 else 0.7e-4)
+            if level == 0:
+                record[index] += zero_shift
+        return record
+
+    taken = {}
+
+    def model(folder, name, parameters, levels=None):
+        taken[name] = dict(parameters)
+        return np.linspace(-1, 1, len(levels) if levels is not None else SNDR_COUNT)
+
+    monkeypatch.setattr(model_bench, "channel", channel)
+    monkeypatch.setattr(model_bench, "model", model)
+    assert model_bench.main() == 0
+    return taken["model_staircase"]
+
+
+@pytest.mark.xfail(strict=True, reason="the bench takes INJECTION_X8 and INJECTION_X2 from the compared record")
+def test_no_parameter_comes_from_the_compared_record(monkeypatch, tmp_path):
+    print("1 mV added to the zero-input conversions of the compared record must move no parameter")
+    plain = run_with_record(monkeypatch, tmp_path, 0.0)
+    moved = run_with_record(monkeypatch, tmp_path, 1e-3)
+    assert set(plain) == set(moved)
+    changed = [key for key in plain if plain[key] != moved[key]]
+    assert not changed, f"parameters taken from the compared record: {changed}"
