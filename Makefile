@@ -6,6 +6,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/rtl/cs_ctrl.vvp
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 PYTHON ?= python3
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder, so two layout builds at once (planted faults under signoff run) can delete each
+# other's module. Every step that draws or extracts gets its own folder inside build/.
+PRIVATE_TMP = $(CURDIR)/build/tmp
+
 .PHONY: all netlists signoff test pydeps clean ctrl-sim ctrl-flow model
 
 all: netlists
@@ -40,15 +45,16 @@ test: pydeps
 # Draw the amplifier with Magic; the script writes build/layout/ota.mag and ota.gds.
 .PHONY: layout layout-plot
 layout:
-	rm -rf build/layout
-	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	rm -rf build/layout build/tmp/layout
+	@mkdir -p build/tmp/layout
+	TMPDIR=$(PRIVATE_TMP)/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  layout/ota.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep '^layout:' build/layout.log
 	@grep -q '^layout: wrote' build/layout.log
 
 layout-plot: layout
-	klayout -zz -r layout/plot.py
+	@mkdir -p build/tmp/plot
+	TMPDIR=$(PRIVATE_TMP)/plot klayout -zz -r layout/plot.py
 
 # Draw the datasheet plots at tt from a sign-off run, and the layout picture. RUN is the run's
 # folder and RUN_NAME its name in the plots' titles (the folder when it is not given), for
@@ -65,7 +71,8 @@ plots: pydeps layout-plot
 # mismatch draw.
 .PHONY: extract
 extract: layout netlists pydeps
-	signoff extract signoff/ota.toml ota
+	@mkdir -p build/tmp/extract
+	TMPDIR=$(PRIVATE_TMP)/extract signoff extract signoff/ota.toml ota
 	$(PYTHON) tools/merge_fingers.py --unit inp=5 --unit inn=5 \
 	  build/extracted/ota.spice build/extracted/ota_merged.spice
 
