@@ -1,6 +1,7 @@
-model_channel: the channel on the model's staircase, 2 MS/s
+model_channel: the channel on the model's levels, 2 MS/s
 
-* Template of tools/model_bench.py, which fills in the cells, the levels and the ranges.
+* Template of tools/model_bench.py, which fills in the cells, the levels, the ranges and the
+* record's name.
 * The run powers up from zero charge without an operating point (uic), as function does.
 $cells
 .include $root/benches/fixtures.spice
@@ -38,6 +39,6 @@ set wr_vecnames
 save v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 tran 1n $stop 0 10n uic
 rusage time
-wrdata model_channel.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
+wrdata $record.dat v(clk) v(vsig) v(range_x8) v(smp) v(outp) v(outn)
 .endc
 .end

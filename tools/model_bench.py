@@ -23,12 +23,15 @@ PERIOD = 500e-9
 SWEEP = "dec 20 1 10g"
 BETA_HZ = 1e3
 
-# staircase: zero-input conversions for the warm-up and the injection, then 16 levels in x8
-WARMUP = 6
-ZERO = 2
+# staircase: zero-input conversions for the warm-up, then 16 levels in x8
+WARMUP = 8
 STEPS = 16
 STAIR_FS = 0.9
 GAIN = {1: 8.0, 0: 2.0}
+
+# zero-input run: settle in x8, then two conversions averaged in each range
+ZERO_SETTLE = 8
+ZERO = 2
 
 # slew step: 1 V differential at the output, the largest that a 0.9 FS sample asks for
 SLEW_STEP_V = 1.0
@@ -237,17 +240,17 @@ def noise(folder, header, netlist):
 # Staircase: levels, transistor run and model run
 
 def staircase():
-    """(differential input, x8) for every conversion of the record, and the judged ones.
-
-    The staircase runs in x8. Zero-input conversions ahead of it give the x8 injection, and
-    two more in x2 after it give the x2 injection.
-    """
-    levels = [(0.0, 1)] * (WARMUP + ZERO)
+    """(differential input, x8) for every conversion of the compared record, and the judged ones."""
+    levels = [(0.0, 1)] * WARMUP
     top = STAIR_FS * FULL_SCALE_V / 2 / GAIN[1]
     judged = list(range(len(levels), len(levels) + STEPS))
     levels += [(-top + 2 * top * step / (STEPS - 1), 1) for step in range(STEPS)]
-    levels += [(0.0, 0)] * ZERO
     return levels, judged
+
+
+def zero_levels():
+    """(differential input, x8) for every conversion of the zero-input run."""
+    return [(0.0, 1)] * (ZERO_SETTLE + ZERO) + [(0.0, 0)] * ZERO
 
 
 def pwl(values, hold=0.5e-9):
@@ -259,13 +262,14 @@ def pwl(values, hold=0.5e-9):
     return " ".join(f"{time:.5g} {value:.6g}" for time, value in points)
 
 
-def channel(folder, cells, levels, vddd):
+def channel(folder, name, cells, levels, vddd):
+    """Settled outputs of the transistor channel by conversion, on the given levels."""
     stop = (len(levels) + 1) * PERIOD
-    deck = fill((ROOT / "benches" / "model_channel.spice").read_text(), cells=cells, root=ROOT,
+    deck = fill((ROOT / "benches" / "model_channel.spice").read_text(), cells=cells, root=ROOT, record=name,
                 levels=pwl([level for level, _ in levels]), ranges=pwl([x8 * vddd for _, x8 in levels]),
                 stop=f"{stop:.4g}")
-    ngspice(folder, "model_channel", deck)
-    samples = conversions(read_table(folder / "model_channel.dat"), vddd)
+    ngspice(folder, name, deck)
+    samples = conversions(read_table(folder / f"{name}.dat"), vddd)
     outputs = {}
     for sample in samples:
         index = round(sample.sample_time / PERIOD) - 1
@@ -274,7 +278,22 @@ def channel(folder, cells, levels, vddd):
         if sample.x8 != bool(levels[index][1]):
             raise BenchError(f"conversion {index} was taken in the wrong range")
         outputs[index] = sample.vout
+    missing = [index for index in range(len(levels)) if index not in outputs]
+    if missing:
+        raise BenchError(f"the {name} record lacks conversions {missing[:5]}")
     return outputs
+
+
+def zero_input(folder, cells, vddd):
+    """Output at zero input in each range, from a channel run of its own that is never compared."""
+    levels = zero_levels()
+    outputs = channel(folder, "model_zero", cells, levels, vddd)
+    zero = {}
+    for x8 in (1, 0):
+        taken = [index for index, (_, range_x8) in enumerate(levels) if range_x8 == x8][-ZERO:]
+        zero[x8] = float(np.mean([outputs[index] for index in taken]))
+        print(f"# zero input, x{GAIN[x8]:.0f}: conversions {taken[0]} and {taken[-1]}, {zero[x8] * 1e6:.2f} uV")
+    return zero
 
 
 def model(folder, name, parameters, levels=None):
@@ -319,15 +338,11 @@ def main():
     ratios, feedback = capacitor_ratios(folder, cells)
     loops, slews = amplifier(folder, header, netlist, feedback, vdd)
     noise_rms = noise(folder, header, netlist)
+    zero = zero_input(folder, cells, vddd)
 
-    # transistor channel on the staircase, zero-input conversions first
+    # transistor channel on the staircase
     levels, judged = staircase()
-    transistor = channel(folder, cells, levels, vddd)
-    missing = [index for index in range(len(levels)) if index not in transistor]
-    if missing:
-        raise BenchError(f"the channel record lacks conversions {missing[:5]}")
-    zero = {x8: np.mean([transistor[index] for index, (level, range_x8) in enumerate(levels)
-                         if level == 0 and range_x8 == x8][-ZERO:]) for x8 in (1, 0)}
+    transistor = channel(folder, "model_channel", cells, levels, vddd)
 
     # model parameters
     parameters = {"RATIO_X8": ratios[1], "RATIO_X2": ratios[0],

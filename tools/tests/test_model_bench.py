@@ -16,12 +16,15 @@ from model_bench import (  # noqa: E402
     SNDR_COUNT,
     SNDR_CYCLES,
     STEPS,
+    ZERO,
+    ZERO_SETTLE,
     BenchError,
     fill,
     pwl,
     slew_rate,
     sndr_db,
     staircase,
+    zero_levels,
 )
 
 
@@ -92,15 +95,43 @@ def test_slew_rate_of_a_missing_or_garbled_file(tmp_path):
 
 
 def test_staircase_levels():
-    print("16 levels in x8 from -0.9 FS to +0.9 FS, between zero-input conversions in x8 and x2")
+    print("16 levels in x8 from -0.9 FS to +0.9 FS, after zero-input warm-up conversions in x8")
     levels, judged = staircase()
     assert len(judged) == STEPS
+    assert judged[-1] == len(levels) - 1
     steps = [levels[index] for index in judged]
     assert all(x8 == 1 for _, x8 in steps)
     assert steps[0][0] == pytest.approx(-0.1125) and steps[-1][0] == pytest.approx(0.1125)
     assert all(later[0] > earlier[0] for earlier, later in zip(steps, steps[1:]))
     assert all(levels[index] == (0.0, 1) for index in range(judged[0]))
-    assert levels[-1] == (0.0, 0) and levels[-2] == (0.0, 0)
+
+
+def test_zero_input_run_reaches_past_the_warm_up():
+    print("the zero-input run takes x8 at conversions the compared record spends on its staircase, then x2")
+    levels = zero_levels()
+    _, judged = staircase()
+    assert all(level == 0.0 for level, _ in levels)
+    x8 = [index for index, (_, range_x8) in enumerate(levels) if range_x8 == 1]
+    x2 = [index for index, (_, range_x8) in enumerate(levels) if range_x8 == 0]
+    assert x8 == list(range(len(x8))) and x2 == list(range(len(x8), len(levels)))
+    assert x8[-ZERO] >= judged[0]
+    assert len(x2) == ZERO
+
+
+def test_zero_input_averages_the_last_conversions_of_each_range(monkeypatch, tmp_path):
+    print("x8 conversions drifting by 10 uV each and x2 ones at 70 and 50 uV: 95 uV and 60 uV")
+    import model_bench
+
+    def channel(folder, name, cells, levels, vddd):
+        assert name != "model_channel"
+        outputs, x2 = {}, [70e-6, 50e-6]
+        for index, (_, x8) in enumerate(levels):
+            outputs[index] = 100e-6 - 10e-6 * (index - ZERO_SETTLE) if x8 else x2.pop(0)
+        return outputs
+
+    monkeypatch.setattr(model_bench, "channel", channel)
+    zero = model_bench.zero_input(tmp_path, "", 1.2)
+    assert zero[1] == pytest.approx(95e-6) and zero[0] == pytest.approx(60e-6)
 
 
 def test_pwl_changes_in_mid_p2():
@@ -135,9 +166,9 @@ def run_with_record(monkeypatch, tmp_path, zero_shift):
     monkeypatch.setattr(model_bench, "capacitor_ratios", lambda *args: ({1: 8.0, 0: 2.0}, {1: 0.3e-12, 0: 1.2e-12}))
     monkeypatch.setattr(model_bench, "amplifier", lambda *args: (loops, {1: 5e7, 0: 9e6}))
     monkeypatch.setattr(model_bench, "noise", lambda *args: 9e-5)
-    monkeypatch.setattr(model_bench, "zero_input", lambda *args: {1: 1.3e-4, 0: 0.7e-4}, raising=False)
+    monkeypatch.setattr(model_bench, "zero_input", lambda *args: {1: 1.3e-4, 0: 0.7e-4})
 
-    def channel(folder, cells, levels, vddd):
+    def channel(folder, name, cells, levels, vddd):
         record = {}
         for index, (level, x8) in enumerate(levels):
             record[index] = GAIN[x8] * level + (1.2e-4 if x8 else 0.7e-4)
@@ -157,7 +188,6 @@ def run_with_record(monkeypatch, tmp_path, zero_shift):
     return taken["model_staircase"]
 
 
-@pytest.mark.xfail(strict=True, reason="the bench takes INJECTION_X8 and INJECTION_X2 from the compared record")
 def test_no_parameter_comes_from_the_compared_record(monkeypatch, tmp_path):
     print("1 mV added to the zero-input conversions of the compared record must move no parameter")
     plain = run_with_record(monkeypatch, tmp_path, 0.0)
