@@ -236,7 +236,7 @@ The Source column names what was simulated:
 * *schematic*: schematics only.
 
 The rows marked *model* come from the real-number model, whose parameters come from block
-simulations at the same corner (see `Real-number model`_).
+simulations and a zero-input run of the channel at the same corner (see `Real-number model`_).
 
 .. list-table::
    :header-rows: 1
@@ -780,11 +780,13 @@ constant, follows range_x8, speed_fast and pd as the circuit does, and adds inpu
 noise as a seeded Gaussian when you set NOISE. The document *Real-number model* gives its
 equations, its parameters and the block simulations that set them.
 
-The model bench of the sign-off run sets every parameter from block simulations at the
-corner, on the same netlists as the channel testbenches (the amplifier extracted, the other
-blocks as schematics), and compares the model with the transistor channel on a 16-step x8
-staircase from -0.9 FS to +0.9 FS at 2 MS/s. The table gives the parameters and the results
-of run O. The specification's limit for the agreement is 0.02 % FS, and its stretch aim for
+The model bench of the sign-off run sets every parameter at the corner from block simulations
+and, for the output at zero input, from a zero-input run of the channel of its own, on the same
+netlists as the channel testbenches (the amplifier extracted, the other blocks as schematics).
+It then compares the model with a separate transistor record of the channel on a 16-step x8
+staircase from -0.9 FS to +0.9 FS at 2 MS/s, and no parameter comes from that record. The
+table gives the parameters and the results of run U, the model bench alone at the four
+corners (``signoff sim``) on commit ddbd343. The specification's limit for the agreement is 0.02 % FS, and its stretch aim for
 SNDR is 58 dB. The finite-gain error is held below 0.01 % by a row of the project's own.
 
 .. list-table::
@@ -861,15 +863,15 @@ SNDR is 58 dB. The finite-gain error is held below 0.01 % by a row of the projec
      - 0.0000
      - 0.0000
    * - Output at zero input, x8 (mV)
-     - 0.128
-     - 0.107
-     - 0.125
-     - 0.153
+     - 0.1176
+     - 0.0965
+     - 0.0967
+     - 0.1406
    * - Output at zero input, x2 (mV)
-     - 0.073
-     - 0.064
-     - 0.058
-     - 0.085
+     - 0.0670
+     - 0.0566
+     - 0.0536
+     - 0.0785
    * - Input-referred noise (uV rms)
      - 92.5
      - 100.8
@@ -881,10 +883,10 @@ SNDR is 58 dB. The finite-gain error is held below 0.01 % by a row of the projec
      - 0.000074
      - 0.000097
    * - Model against transistors (% FS)
-     - 0.0138
-     - 0.0049
-     - 0.0103
-     - 0.0170
+     - 0.01433
+     - 0.00575
+     - 0.00893
+     - 0.01766
    * - SNDR, x8, 0.9 FS, 4096 conversions (dB)
      - 58.61
      - 57.87

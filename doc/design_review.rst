@@ -8,7 +8,8 @@ now covers it. Rows R11 to R14 come from the second reading, which simulated not
 while the benches were built. Rows L1 to L12 come from a review of the first landing, which read
 its netlists, benches and measurement code and reran parts of it. Rows D1 to D5 come from a
 review of the landing with the amplifier drawn, which ran a whole CI, parts of the channel
-at the corners and the bias cell on slow supply ramps. Where a part is not built
+at the corners and the bias cell on slow supply ramps. Rows E1 and E10 come from a review of
+the complete channel, which reran parts of it. Where a part is not built
 yet, the rule is written into that part's description and the case is held in
 ``signoff/pending``.
 
@@ -282,3 +283,15 @@ yet, the rule is written into that part's description and the case is held in
      - The merge key holds the finger width. The extracted amplifier merges exactly as before
        (132 devices from 413).
      - The test of two parallel devices of different finger width in the finger merge's tests.
+   * - E1
+     - The model's injection was the zero-input output of the record it is compared with.
+     - Serious
+     - Taken from a zero-input channel run of its own.
+     - The model bench's test of a moved record, and run U (note *Model injection from the
+       compared record*).
+   * - E10
+     - Two planted faults that rebuild the layout at once can delete each other's PCell
+       module in the shared temporary folder.
+     - Serious
+     - Every layout and extraction step has its own TMPDIR. CI prints a probe deck's time.
+     - ``.ci/run`` and the Makefile.

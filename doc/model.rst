@@ -30,7 +30,8 @@ Parameters and their block simulations
 --------------------------------------
 The command bench ``model`` (``tools/model_bench.py``) simulates the blocks at the corner it
 is given, through the same cell netlists as every other bench (the amplifier extracted, the
-other blocks as schematics), and hands the results to the model.
+other blocks as schematics), and hands the results to the model. No parameter comes from the
+transistor record that the model is compared with.
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +62,9 @@ other blocks as schematics), and hands the results to the model.
      - The loop deck's operating point: outp - outn over A0
    * - INJECTION_X8, INJECTION_X2
      - Output at zero input, less the offset's share
-     - Zero-input conversions of the transistor channel, the last two of eight in x8 ahead of
-       the staircase and two in x2 after it
+     - A zero-input run of the channel of its own (``benches/model_channel.spice`` with every
+       level at zero), which is never compared: ten conversions in x8, the last two averaged,
+       then two in x2, averaged
    * - NOISE
      - Input-referred noise
      - The noise deck and its estimate, as the noise bench makes them
@@ -79,9 +81,9 @@ settling row's 0.05 % FS.
 Comparison with the transistors
 -------------------------------
 The transistor channel (``benches/model_channel.spice``) powers up from zero charge at
-2 MS/s with the fast bias and takes eight zero-input conversions in x8, a 16-step staircase in
-x8 from -0.9 FS to +0.9 FS, and two zero-input conversions in x2. Each level is set in mid-p2
-of the conversion before its sample, as in the function bench. The model runs on the same
+2 MS/s with the fast bias and takes eight zero-input conversions in x8 as warm-up, then a
+16-step staircase in x8 from -0.9 FS to +0.9 FS. Each level is set in mid-p2 of the conversion
+before its sample, as in the function bench. The model runs on the same
 levels, ranges and clock, and the bench prints ``error_pct_fs``, the worst difference of the
 settled outputs over the 16 steps in % of the 2 V full scale. The specification's limit is
 0.02 % FS.
@@ -104,9 +106,9 @@ that no block simulation of the model measures:
   them. That is an effective amplifier gain of about 106 dB over the amplify phase, against
   the 147 dB that the loop deck gives at DC, and it costs about 1.6e-4 of the gain.
 
-The zero-input output also still falls by a few microvolts a conversion when the staircase
-starts, which shifts the staircase by up to about 40 uV against the injection that the model
-takes from the conversions ahead of it.
+The zero-input output still falls after power-up while the staircase runs. The zero-input run
+takes its x8 level at conversions 8 and 9, where it falls by 2 to 6 uV a conversion at the four
+corners, and the staircase starts at conversion 8 and ends at conversion 23.
 
 ``sndr_db`` comes from a coherent record of 4096 conversions of the model in x8, a sine of
 0.9 FS in 1021 cycles, with the noise of the corner's estimate and a fixed seed. It is the

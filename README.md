@@ -75,7 +75,8 @@ the input pair in its drawn units) and the other blocks are their schematics wit
 wire loads. The sign-off command reports such rows as "on the schematic", because the other
 blocks are schematics. The function and wake benches run the channel with its control logic
 under d_cosim. The model rows come from the real-number model, whose parameters the model
-bench takes from block simulations at the same corner. A row marked open is listed with its
+bench takes from block simulations and a zero-input run of the channel at the same corner,
+never from the transistor record that it compares the model with. A row marked open is listed with its
 reason in `signoff/pending`.
 
 | Row | Limit | Result | Worst at | Status |
@@ -100,7 +101,7 @@ reason in `signoff/pending`.
 | Bias start-up | at most 2000 ns | 658 to 931 ns | ss_hot | met |
 | Power, 2 MS/s | at most 6 mW | 1.60 mW | tt | met |
 | Power, 200 kS/s | at most 1 mW | 0.229 mW | tt | met |
-| Model against transistors, 16-step x8 staircase | at most 0.02 % FS | 0.0049 to 0.0170 % FS | ff_cold | met |
+| Model against transistors, 16-step x8 staircase | at most 0.02 % FS | 0.0058 to 0.0177 % FS (run U) | ff_cold | met |
 | SNDR, x8, long record (model), stretch | at least 58 dB | 57.9 to 60.2 dB | ss_hot | missed at ss_hot (stretch, gates nothing) |
 | Control logic testbench failures | 0 | 0 | | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | met |
@@ -144,8 +145,9 @@ The runs:
 | R | a `.ci/run` with every channel transient at reltol 5e-4, stopped after its first function runs (see the note *Transient tolerance and CI time*) | 04e683e |
 | S | a `.ci/run` with the offset deck alone at reltol 5e-4 with KLU; three of the 30 offset samples stopped with "Timestep too small", and the deck was taken back to run Q's (same note) | 97b1487 |
 | T | the closing `.ci/run` in a fresh clone with an empty HOME, with the offset deck at reltol 2e-4 and the saturation-margin cases of ota_loop trying the larger pivot first (notes *Transient tolerance and CI time* and *CI over its CPU budget*); green and under the budget | 28b784d |
+| U | `signoff sim signoff/caesura.toml model --corner C` at each of the four corners, with the output at zero input from a run of its own (note *Model injection from the compared record*) | ddbd343 |
 
-Every figure in the tables comes from run P. Run T, the closing `.ci/run`, whose benches are
+Every figure in the tables comes from run P, but the model's agreement, which comes from run U. Run T, the closing `.ci/run`, whose benches are
 those of this tree, gave every row within 0.01 % of run Q's figure, and run Q gave the same
 figures as run P to the digits printed here (it moved two rows, by 3e-6 % FS and 0.09 uV). Run O gave the same figure for every row that it
 measured, and did not measure the model rows at ss_hot. Run N, before the function, wake and
@@ -180,7 +182,7 @@ CPU time. The model bench and ota_loop print the CPU time of their simulations.
 | offset | 9 conversions at 2 MS/s, 4 conditioning periods and 2 conversions at 200 kS/s, one record | 30 | 74 min |
 | wake | with the logic, one record: a wake from zero charge and 22 conversions | 4 | 16 min |
 | power | 10 periods at 2 MS/s, then 10 conditioning and 3 at 200 kS/s | 1 | 5.2 min |
-| model | cap_array at 1 MHz, 4 loop cases with .ac, 2 charge steps, the noise deck, 26 conversions of the channel at 2 MS/s, then 2 model runs in Icarus | 4, and 1 for the boost fault | 25.0 CPU-min, and 5.2 CPU-min for the boost fault |
+| model | cap_array at 1 MHz, 4 loop cases with .ac, 2 charge steps, the noise deck, a zero-input record of 12 conversions and a staircase record of 24 conversions of the channel at 2 MS/s, then 2 model runs in Icarus | 4, and 1 for the boost fault | 25.0 CPU-min, and 5.2 CPU-min for the boost fault |
 | ota_loop | 16 operating points with .ac, 4 margin operating points | 4, 4 in the amplifier's configuration, and 4 for the boost fault | 9.0 CPU-min, 7.9 CPU-min in the amplifier's configuration, and 4.8 CPU-min for the boost fault |
 | bias_ramp | the bias cell through two supply ramps and a dip | 64, and 60 for the injector fault | under 10 s each |
 | boot_stress | 2.2 us of the clock path, both switches and the capacitor array | 8 | under 1 min each |
