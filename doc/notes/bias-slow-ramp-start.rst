@@ -77,4 +77,6 @@ Every sample reaches its current before each ramp ends, and after the dip, at th
 corners. The dip takes sense down to 0.13 V and lifts lowi to 1.4 V, so the start-up re-arms.
 The rows bias_ramp (30 samples at tt and ss_cold) and bias_ramp_corners hold the bench to
 2 us. The planted fault bias_injector_off ties MN20's gate to vss, and bias_ramp then gives
-20 us at every sample, because without start current the core stays at zero.
+20 us at every sample, because without start current the core stays at zero. It gives 20 us at
+the four corners without mismatch too (ibmain below 1 nA after every ramp and dip), so the
+fault is aimed at bias_ramp_corners, which catches it in four runs.

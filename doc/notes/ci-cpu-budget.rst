@@ -132,3 +132,36 @@ wall time on eight cores at four simulations at once, with the probe deck at 41.
 before it and 38.1 after it. Every row's figure is within 0.01 % of run Q's. The item is
 closed; on a slower hour of the host (the probe at up to 70 s), the same tree would cost more,
 and the nodesets of the ``ac`` runs described above are the next lever if it must.
+
+The budget scaled to the probe
+------------------------------
+The budget is now 150 CPU-minutes scaled to a 40 s probe, so that CI ends inside two hours on
+a two-core machine in a slow hour of the host too. ``.ci/run`` runs the probe deck
+(``tools/probe.py``) after the build and before the sign-off runs, and prints the CPU time of
+the whole run, as measured and scaled by 40 s over the probe's reading. Run T, at 176.4
+CPU-minutes with the probe near 40 s, is about 26 CPU-minutes over.
+
+``signoff sim`` of single benches at tt on commit d2596a3, with up to thirteen simulations
+sharing the machine and the probe at 56 to 68 s, gave these CPU times (user, each bench's
+runs at tt together): thd 2034 s (two runs), settle 630 s, function 1189 s (two runs), power
+413 s, wake 384 s, ota_loop 141 s, boot_stress 173 s (two runs), clock 114 s, noise 31 s,
+bias_start 27 s, and an offset sample about 190 s. Counted with their runs in CI, the
+function runs with those of the S5 fault, the 30 offset samples and the model bench with its
+fault take about three fifths of the whole.
+
+Tried on the way:
+
+* The injector fault is aimed at bias_ramp_corners in place of bias_ramp, four runs in place
+  of sixty (note *Bias core stalls on a slow supply ramp*). Kept.
+* The model bench's zero-input run (note *Model injection from the compared record*) adds
+  about ten 2 MS/s conversions to each model run, five runs in CI.
+* offset with three warm-up conversions at 2 MS/s in place of six (three periods less): 18 %
+  less CPU time a sample, but the fast x8 figure of sample 1 moved by 51 uV, because that
+  sample still moves by 19 to 41 uV a conversion there. Not kept.
+* offset with one x8 conversion at 2 MS/s in place of two (one period less): on samples 1 to 8
+  at tt the fast figures moved by at most 4.1 uV and the slow ones by at most 0.2 uV, for
+  3.7 % less analysis time. Not kept, because the cut is about a minute of a CI run.
+* settle could take the normal amplify phase's read from the tenfold record, whose first
+  4.25 us are the same simulation, and save about half of the bench. It was not built,
+  because the converter's strobe kicks the output by about 0.01 % FS as it reads, and that
+  kick would then land in one read of the pair and not in the other.

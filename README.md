@@ -184,7 +184,7 @@ CPU time. The model bench and ota_loop print the CPU time of their simulations.
 | power | 10 periods at 2 MS/s, then 10 conditioning and 3 at 200 kS/s | 1 | 5.2 min |
 | model | cap_array at 1 MHz, 4 loop cases with .ac, 2 charge steps, the noise deck, a zero-input record of 12 conversions and a staircase record of 24 conversions of the channel at 2 MS/s, then 2 model runs in Icarus | 4, and 1 for the boost fault | 25.0 CPU-min, and 5.2 CPU-min for the boost fault |
 | ota_loop | 16 operating points with .ac, 4 margin operating points | 4, 4 in the amplifier's configuration, and 4 for the boost fault | 9.0 CPU-min, 7.9 CPU-min in the amplifier's configuration, and 4.8 CPU-min for the boost fault |
-| bias_ramp | the bias cell through two supply ramps and a dip | 64, and 60 for the injector fault | under 10 s each |
+| bias_ramp | the bias cell through two supply ramps and a dip | 64, and 4 for the injector fault | under 10 s each |
 | boot_stress | 2.2 us of the clock path, both switches and the capacitor array | 8 | under 1 min each |
 | noise, clock, bias_start | operating points, .ac and .noise, short transients | 4 each | under 1 min each |
 
@@ -254,8 +254,12 @@ CI, about 30 minutes on eight cores):
 make crossings
 ```
 
-`.ci/run` installs the Python packages, builds from source, signs off both configurations,
-prints the open items and runs the tests. The benches are in `benches/`, the measurement
+`.ci/run` installs the Python packages, builds from source, runs the probe deck, signs off
+both configurations, prints the open items, runs the tests and prints the CPU time of the whole
+run. The probe deck (`tools/probe.py`, the first 3 us of an offset sample at tt on the built
+netlists) measures the host's speed, because the CPU time of the same work on the design
+machines moves by up to two times with the host's load. The CI's budget is 150 CPU-minutes
+scaled to a 40 s probe, and `.ci/run` prints the run's CPU time both as measured and scaled. The benches are in `benches/`, the measurement
 scripts in `tools/`, the layout script in `layout/`, the review of the plan and of the first
 landing in `doc/design_review.rst`, the crossings in `doc/crossings.rst` and the design
 failures met so far in `doc/notes/`.
