@@ -287,11 +287,12 @@ yet, the rule is written into that part's description and the case is held in
      - The model's injection was the zero-input output of the record it is compared with.
      - Serious
      - Taken from a zero-input channel run of its own.
-     - The model bench's test of a moved record, and run U (note *Model injection from the
-       compared record*).
+     - The bench's test of a moved record, and run U.
    * - E10
      - Two planted faults that rebuild the layout at once can delete each other's PCell
-       module in the shared temporary folder.
+       module in the shared temporary folder. A slow hour of the host nearly doubles the CI's
+       CPU time.
      - Serious
-     - Every layout and extraction step has its own TMPDIR. CI prints a probe deck's time.
-     - ``.ci/run`` and the Makefile.
+     - Every layout and extraction step has its own TMPDIR. CI prints a probe deck's time and
+       its own CPU time scaled to a 40 s probe, whose budget of 150 minutes is still missed.
+     - ``.ci/run``, the Makefile, and the row ci_cpu_budget in ``signoff/pending``.

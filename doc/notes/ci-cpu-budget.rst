@@ -165,3 +165,15 @@ Tried on the way:
   4.25 us are the same simulation, and save about half of the bench. It was not built,
   because the converter's strobe kicks the output by about 0.01 % FS as it reads, and that
   kick would then land in one read of the pair and not in the other.
+
+Run V of the README, the closing ``.ci/run`` on commit c252130 in a fresh clone with an empty
+HOME, was green: both configurations signed off, all six faults were caught and the 106 tests
+passed. It took 361.1 user and 1.9 system CPU-minutes and 98.3 minutes of wall time on eight
+cores at four simulations at once. The probe took 58.0 CPU-seconds before it and 61.6 after it,
+and ``.ci/run`` printed 250.3 CPU-minutes scaled to a 40 s probe. Run V costs 2.06 times run T,
+while its changes add about 3 to 5 CPU-minutes of work at run T's speed (ten more conversions in
+each of five model runs, less 56 bias_ramp runs of about 4 s) and the probe read 1.4 to 1.6
+times run T's. In this hour the lone probe therefore understated how much the host slowed four
+simulations at once. The model bench took 39.9 CPU-minutes at the four corners and 7.7 for
+its fault. The budget stays open, and the wall time, 98 minutes, is within 22 minutes of the
+two-hour limit on this machine in such an hour.

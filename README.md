@@ -144,11 +144,13 @@ The runs:
 | Q | a `.ci/run` in a fresh clone with an empty HOME, after the offset and function records were shortened (see the note *CI over its CPU budget*, section *The host's speed*); green, 2.8 CPU-minutes over the budget | ea7e83c |
 | R | a `.ci/run` with every channel transient at reltol 5e-4, stopped after its first function runs (see the note *Transient tolerance and CI time*) | 04e683e |
 | S | a `.ci/run` with the offset deck alone at reltol 5e-4 with KLU; three of the 30 offset samples stopped with "Timestep too small", and the deck was taken back to run Q's (same note) | 97b1487 |
-| T | the closing `.ci/run` in a fresh clone with an empty HOME, with the offset deck at reltol 2e-4 and the saturation-margin cases of ota_loop trying the larger pivot first (notes *Transient tolerance and CI time* and *CI over its CPU budget*); green and under the budget | 28b784d |
+| T | a `.ci/run` in a fresh clone with an empty HOME, with the offset deck at reltol 2e-4 and the saturation-margin cases of ota_loop trying the larger pivot first (notes *Transient tolerance and CI time* and *CI over its CPU budget*); green and under the budget of 200 CPU-minutes that held then | 28b784d |
 | U | `signoff sim signoff/caesura.toml model --corner C` at each of the four corners, with the output at zero input from a run of its own (note *Model injection from the compared record*) | ddbd343 |
+| V | the closing `.ci/run` in a fresh clone with an empty HOME, with the probe deck; green, in a slow hour of the host | c252130 |
 
-Every figure in the tables comes from run P, but the model's agreement, which comes from run U. Run T, the closing `.ci/run`, whose benches are
-those of this tree, gave every row within 0.01 % of run Q's figure, and run Q gave the same
+Every figure in the tables comes from run P, but the model's agreement, which comes from run U.
+Run V, the closing `.ci/run` of this tree, gave the same figure as the tables for every row,
+the model's agreement included. Run T gave every row within 0.01 % of run Q's figure, and run Q gave the same
 figures as run P to the digits printed here (it moved two rows, by 3e-6 % FS and 0.09 uV). Run O gave the same figure for every row that it
 measured, and did not measure the model rows at ss_hot. Run N, before the function, wake and
 offset benches changed, gave the same figures as run P for every other row. Runs L and earlier
@@ -182,7 +184,7 @@ CPU time. The model bench and ota_loop print the CPU time of their simulations.
 | offset | 9 conversions at 2 MS/s, 4 conditioning periods and 2 conversions at 200 kS/s, one record | 30 | 74 min |
 | wake | with the logic, one record: a wake from zero charge and 22 conversions | 4 | 16 min |
 | power | 10 periods at 2 MS/s, then 10 conditioning and 3 at 200 kS/s | 1 | 5.2 min |
-| model | cap_array at 1 MHz, 4 loop cases with .ac, 2 charge steps, the noise deck, a zero-input record of 12 conversions and a staircase record of 24 conversions of the channel at 2 MS/s, then 2 model runs in Icarus | 4, and 1 for the boost fault | 25.0 CPU-min, and 5.2 CPU-min for the boost fault |
+| model | cap_array at 1 MHz, 4 loop cases with .ac, 2 charge steps, the noise deck, a zero-input record of 12 conversions and a staircase record of 24 conversions of the channel at 2 MS/s, then 2 model runs in Icarus | 4, and 1 for the boost fault | 39.9 CPU-min, and 7.7 CPU-min for the boost fault (run V, in a slow hour) |
 | ota_loop | 16 operating points with .ac, 4 margin operating points | 4, 4 in the amplifier's configuration, and 4 for the boost fault | 9.0 CPU-min, 7.9 CPU-min in the amplifier's configuration, and 4.8 CPU-min for the boost fault |
 | bias_ramp | the bias cell through two supply ramps and a dip | 64, and 4 for the injector fault | under 10 s each |
 | boot_stress | 2.2 us of the clock path, both switches and the capacitor array | 8 | under 1 min each |
@@ -194,7 +196,12 @@ shorter offset and function records described in the table above, took 201.8 use
 system CPU-minutes and 56.1 minutes, still over the budget of 200 CPU-minutes. Run T, with the
 offset deck at reltol 2e-4 and the saturation-margin cases of ota_loop trying the larger pivot
 first, took 175.5 user and 0.9 system CPU-minutes and 48.2 minutes of wall time, under the
-budget. A fixed probe deck took 41.8 CPU-seconds before it and 38.1 after it. The same deck alone takes 36.8 to 70 CPU-seconds on this
+budget of 200 CPU-minutes that held then. A fixed probe deck took 41.8 CPU-seconds before it
+and 38.1 after it. Run V, the closing run with the model's zero-input run and the probe in
+`.ci/run`, took 361.1 user and 1.9 system CPU-minutes and 98.3 minutes of wall time on eight
+cores at four simulations at once, with the probe at 58.0 CPU-seconds before it and 61.6 after
+it. `.ci/run` printed 250.3 CPU-minutes scaled to a 40 s probe, against the budget of 150, which
+stays open in `signoff/pending`. The same deck alone takes 36.8 to 70 CPU-seconds on this
 machine with its host's load (see the note *CI over its CPU budget*, section *The host's
 speed*). Run O, the same benches
 with eight simulations at once, took 320.0 user and 1.5 system CPU-minutes and 52.4 minutes
