@@ -68,9 +68,8 @@ capacitance.
 
 ## Results
 
-The figures below come from run P, the closing `.ci/run` of this tree, on 2026-12-23, at the
-four corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold
-(3.6 V, -40 C). In every channel bench the amplifier is its extracted layout (merged fingers,
+The figures below were simulated at the four corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C),
+ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), in the runs named after the tables. In every channel bench the amplifier is its extracted layout (merged fingers,
 the input pair in its drawn units) and the other blocks are their schematics with estimated
 wire loads. The sign-off command reports such rows as "on the schematic", because the other
 blocks are schematics. The function and wake benches run the channel with its control logic
