@@ -786,8 +786,9 @@ netlists as the channel testbenches (the amplifier extracted, the other blocks a
 It then compares the model with a separate transistor record of the channel on a 16-step x8
 staircase from -0.9 FS to +0.9 FS at 2 MS/s, and no parameter comes from that record. The
 table gives the parameters and the results of run U, the model bench alone at the four
-corners (``signoff sim``) on commit ddbd343. Run V, the closing CI run, gave the same figures. The specification's limit for the agreement is 0.02 % FS, and its stretch aim for
-SNDR is 58 dB. The finite-gain error is held below 0.01 % by a row of the project's own.
+corners (``signoff sim``) on commit ddbd343. Run V, the closing CI run, gave the same figures.
+The specification's limit for the agreement is 0.02 % FS, and its stretch aim for SNDR is
+58 dB. The finite-gain error is held below 0.01 % by a row of the project's own.
 
 .. list-table::
    :header-rows: 1

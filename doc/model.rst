@@ -83,10 +83,9 @@ Comparison with the transistors
 The transistor channel (``benches/model_channel.spice``) powers up from zero charge at
 2 MS/s with the fast bias and takes eight zero-input conversions in x8 as warm-up, then a
 16-step staircase in x8 from -0.9 FS to +0.9 FS. Each level is set in mid-p2 of the conversion
-before its sample, as in the function bench. The model runs on the same
-levels, ranges and clock, and the bench prints ``error_pct_fs``, the worst difference of the
-settled outputs over the 16 steps in % of the 2 V full scale. The specification's limit is
-0.02 % FS.
+before its sample, as in the function bench. The model runs on the same levels, ranges and
+clock, and the bench prints ``error_pct_fs``, the worst difference of the settled outputs
+over the 16 steps in % of the 2 V full scale. The specification's limit is 0.02 % FS.
 
 The staircase runs in x8 alone. In x2 the input switch's distortion (the THD row) already
 reaches about 0.006 % FS at tt and more at the slow corners, which the linear model leaves out
