@@ -295,4 +295,5 @@ yet, the rule is written into that part's description and the case is held in
      - Serious
      - Every layout and extraction step has its own TMPDIR. CI prints a probe deck's time and
        its own CPU time scaled to a 40 s probe, whose budget of 150 minutes is still missed.
-     - ``.ci/run``, the Makefile, and the row ci_cpu_budget in ``signoff/pending``.
+     - The note *Layout builds that delete each other's PCell module*, and the row ci_cpu_budget
+       in ``signoff/pending``.
