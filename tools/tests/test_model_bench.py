@@ -166,13 +166,14 @@ def run_with_record(monkeypatch, tmp_path, zero_shift):
     monkeypatch.setattr(model_bench, "capacitor_ratios", lambda *args: ({1: 8.0, 0: 2.0}, {1: 0.3e-12, 0: 1.2e-12}))
     monkeypatch.setattr(model_bench, "amplifier", lambda *args: (loops, {1: 5e7, 0: 9e6}))
     monkeypatch.setattr(model_bench, "noise", lambda *args: 9e-5)
-    monkeypatch.setattr(model_bench, "zero_input", lambda *args: {1: 1.3e-4, 0: 0.7e-4})
 
+    # every channel run goes through this stand-in, the zero-input run too, and only the
+    # compared record is moved
     def channel(folder, name, cells, levels, vddd):
         record = {}
         for index, (level, x8) in enumerate(levels):
             record[index] = GAIN[x8] * level + (1.2e-4 if x8 else 0.7e-4)
-            if level == 0:
+            if level == 0 and name == "model_channel":
                 record[index] += zero_shift
         return record
 
