@@ -59,7 +59,7 @@ def main():
     parser.add_argument("--build", type=Path, default=ROOT / "build")
     options = parser.parse_args()
 
-    # write the deck beside the kit's start-up file
+    # write the deck beside a start-up file that loads the kit's OSDI models
     folder = options.build / "probe"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -80,7 +80,7 @@ def main():
     seconds = usage.ru_utime + usage.ru_stime
     text = (folder / "probe.log").read_text(errors="replace")
     failure = re.search(r"Timestep too small|simulation\(s\) aborted|^\s*Error", text, re.M)
-    if done.returncode != 0 or failure or "rusage" not in text and "Total analysis time" not in text:
+    if done.returncode != 0 or failure or "Total analysis time" not in text:
         reason = failure[0] if failure else f"exit status {done.returncode}"
         raise ProbeError(f"the probe deck failed ({reason}), see {folder / 'probe.log'}")
     print(f"probe_cpu_s = {seconds:.1f}")
