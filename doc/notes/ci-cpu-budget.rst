@@ -177,3 +177,8 @@ times run T's. In this hour the lone probe therefore understated how much the ho
 simulations at once. The model bench took 39.9 CPU-minutes at the four corners and 7.7 for
 its fault. The budget stays open, and the wall time, 98 minutes, is within 22 minutes of the
 two-hour limit on this machine in such an hour.
+
+Run W, the closing ``.ci/run`` on commit 2a89bbc (a test and a comment changed since run V), was
+green with the same figures. It took 309.1 user and 1.6 system CPU-minutes and 85.9 minutes of
+wall time, with the probe at 53.9 CPU-seconds before it, 230.6 CPU-minutes scaled. Both runs are
+over 200 CPU-minutes as measured as well as over the scaled budget.

@@ -145,11 +145,12 @@ The runs:
 | S | a `.ci/run` with the offset deck alone at reltol 5e-4 with KLU; three of the 30 offset samples stopped with "Timestep too small", and the deck was taken back to run Q's (same note) | 97b1487 |
 | T | a `.ci/run` in a fresh clone with an empty HOME, with the offset deck at reltol 2e-4 and the saturation-margin cases of ota_loop trying the larger pivot first (notes *Transient tolerance and CI time* and *CI over its CPU budget*); green and under the budget of 200 CPU-minutes that held then | 28b784d |
 | U | `signoff sim signoff/caesura.toml model --corner C` at each of the four corners, with the output at zero input from a run of its own (note *Model injection from the compared record*) | ddbd343 |
-| V | the closing `.ci/run` in a fresh clone with an empty HOME, with the probe deck; green, in a slow hour of the host | c252130 |
+| V | a `.ci/run` in a fresh clone with an empty HOME, with the probe deck; green, in a slow hour of the host | c252130 |
+| W | the closing `.ci/run` in a fresh clone with an empty HOME; green, 310.7 CPU-minutes and 85.9 minutes of wall time, probe 53.9 s | 2a89bbc |
 
 Every figure in the tables comes from run P, but the model's agreement, which comes from run U.
-Run V, the closing `.ci/run` of this tree, gave the same figure as the tables for every row,
-the model's agreement included. Run T gave every row within 0.01 % of run Q's figure, and run Q gave the same
+Runs V and W, the last two `.ci/run` of this tree, gave the same figure as the tables for
+every row, the model's agreement included. Run T gave every row within 0.01 % of run Q's figure, and run Q gave the same
 figures as run P to the digits printed here (it moved two rows, by 3e-6 % FS and 0.09 uV). Run O gave the same figure for every row that it
 measured, and did not measure the model rows at ss_hot. Run N, before the function, wake and
 offset benches changed, gave the same figures as run P for every other row. Runs L and earlier
@@ -199,8 +200,9 @@ budget of 200 CPU-minutes that held then. A fixed probe deck took 41.8 CPU-secon
 and 38.1 after it. Run V, the closing run with the model's zero-input run and the probe in
 `.ci/run`, took 361.1 user and 1.9 system CPU-minutes and 98.3 minutes of wall time on eight
 cores at four simulations at once, with the probe at 58.0 CPU-seconds before it and 61.6 after
-it. `.ci/run` printed 250.3 CPU-minutes scaled to a 40 s probe, against the budget of 150, which
-stays open in `signoff/pending`. The same deck alone takes 36.8 to 70 CPU-seconds on this
+it. `.ci/run` printed 250.3 CPU-minutes scaled to a 40 s probe, against the budget of 150. Run
+W, the closing run, took 309.1 user and 1.6 system CPU-minutes and 85.9 minutes with the probe
+at 53.9 s, 230.6 scaled. The budget stays open in `signoff/pending`. The same deck alone takes 36.8 to 70 CPU-seconds on this
 machine with its host's load (see the note *CI over its CPU budget*, section *The host's
 speed*). Run O, the same benches
 with eight simulations at once, took 320.0 user and 1.5 system CPU-minutes and 52.4 minutes
